@@ -1,6 +1,5 @@
 * tia input impedance and transimpedance
 .include cells/tia_bias.spice
-.param cin=0.2p
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref_v}
@@ -9,14 +8,14 @@ vref vref 0 {vref_v}
 iref_rin vdd ibias_rin {ibias_a}
 xrin in_rin in_rin vref out_rin ibias_rin vdd 0 tia
 cin_rin in_rin 0 {cin}
-cout_rin out_rin 0 0.1p
+cout_rin out_rin 0 {cload}
 itest_rin 0 in_rin dc 0 ac 1
 
 * transimpedance, 100 kOhm source held at vref
 iref_zt vdd ibias_zt {ibias_a}
 xzt in_zt in_zt vref out_zt ibias_zt vdd 0 tia
 cin_zt in_zt 0 {cin}
-cout_zt out_zt 0 0.1p
+cout_zt out_zt 0 {cload}
 vsource source 0 {vref_v}
 rsource in_zt source 100k
 itest_zt 0 in_zt dc 0 ac 1

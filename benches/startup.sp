@@ -6,8 +6,8 @@ vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vref vref 0 dc {vref_v} pwl(0 0 1u {vref_v})
 iref vdd ibias dc {ibias_a} pwl(0 0 1u {ibias_a})
 xdut in in vref out ibias vdd 0 tia
-cin in 0 0.2p
-cout out 0 0.1p
+cin in 0 {cin}
+cout out 0 {cload}
 
 .control
 op

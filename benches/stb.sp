@@ -1,13 +1,12 @@
 * tia loop gain by Tian's probe between in and sense
 .include cells/tia_bias.spice
-.param cin=0.2p
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref_v}
 iref vdd ibias {ibias_a}
 xdut in sense vref out ibias vdd 0 tia
 cin in 0 {cin}
-cout out 0 0.1p
+cout out 0 {cload}
 vsource source 0 {vref_v}
 rsource in source {rsrc}
 

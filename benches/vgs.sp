@@ -5,8 +5,8 @@ vdd vdd 0 {vdd}
 vref vref 0 {vref_v}
 iref vdd ibias {ibias_a}
 xdut in in vref out ibias vdd 0 tia
-cin in 0 0.2p
-cout out 0 0.1p
+cin in 0 {cin}
+cout out 0 {cload}
 
 .control
 op

@@ -78,35 +78,18 @@ def bench_params(limits, bench, given):
 def simulate(args):
     from pathlib import Path
 
-    from nipsizer import design, netlist, ngspice, spec
+    from nipsizer import bench, design, netlist, spec
 
     limits = spec.load(args.limits)
     corner = spec.corner(limits, args.corner)
     wanted = limits.figures(args.bench)
     if not wanted:
         raise NipsizerError(f"{args.limits}: no spec row reads a figure of bench {args.bench}")
-    bench = Path("benches", f"{args.bench}.sp")
-    try:
-        lines = bench.read_text().splitlines()
-    except FileNotFoundError:
-        raise NipsizerError(f"{bench}: no such bench") from None
     params = bench_params(limits, args.bench, args.param)
 
-    folder = Path(args.folder or Path("build/sim", args.bench, args.corner))
-    cells = folder / "cells"
-    cells.mkdir(parents=True, exist_ok=True)
     point = design.load(args.design)
     command = f"nipsizer sim {args.bench} --design {args.design}"
-    (cells / f"{point.cell}.spice").write_text(netlist.write(point, command))
-    (cells / f"{point.cell}_bias.spice").write_text(netlist.write_bias(point, command))
-
-    # the deck's own models and cell netlist give way to the corner's and the design point's
-    body = [line for line in lines[1:] if not line.lower().startswith(".lib")
-            and line.split()[:2] != [".include", f"cells/{point.cell}.spice"]]
-    # a deck's own .param default would override an earlier one, so the chosen values go last
-    ending = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
-    cut = ending[-1] if ending else len(body)
-    deck = [lines[0] if lines else f"* {args.bench}", spec.header(corner).rstrip("\n"),
-            f".include cells/{point.cell}.spice", *body[:cut],
-            *(f".param {name}={value}" for name, value in params.items()), *body[cut:], ""]
-    return ngspice.figures(ngspice.run("\n".join(deck), folder), wanted)
+    netlists = {f"{point.cell}.spice": netlist.write(point, command),
+                f"{point.cell}_bias.spice": netlist.write_bias(point, command)}
+    folder = Path(args.folder or Path("build/sim", args.bench, args.corner))
+    return bench.simulate(Path("benches", f"{args.bench}.sp"), corner, folder, point.cell, netlists, params, wanted)
