@@ -7,6 +7,9 @@ VENV = .venv/.installed
 
 .PHONY: all venv netlist layout signoff vgs-check test clean
 
+# each study in studies/ brings its own target
+-include studies/*/study.mk
+
 all: venv netlist layout signoff
 
 venv: $(VENV)

@@ -33,14 +33,28 @@ class Limits:
 
 
 def load(path):
-    path = Path(path)
+    """Corners and rows of a limits file, or of a configuration with those of the limits file it includes."""
+    data = _read(Path(path))
+    included = data.pop("include", None)
+    if included is not None:
+        if not isinstance(included, str):
+            raise NipsizerError(f"{path}: include must name one limits file")
+        base = _read(Path(included))
+        for key in ("corner", "spec"):
+            data[key] = base.get(key, []) + data.get(key, [])
+        for key in ("kind", "kit"):
+            if key in base:
+                data.setdefault(key, base[key])
+    return parse(data, str(path))
+
+
+def _read(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise NipsizerError(f"{path}: no such limits file") from None
     except tomllib.TOMLDecodeError as error:
         raise NipsizerError(f"{path}: not valid TOML ({error})") from None
-    return parse(data, str(path))
 
 
 def parse(data, source="<limits>"):

@@ -54,3 +54,11 @@ def test_garbled_limits_fail(case, message):
 def test_unknown_corner_fails():
     with pytest.raises(NipsizerError, match="no corner tt_hot"):
         spec.corner(spec.load(LIMITS), "tt_hot")
+
+
+def test_configuration_adds_its_corners_to_the_limits():
+    limits = spec.load(ROOT / "signoff/tia.limits.toml")
+    configuration = spec.load(ROOT / "signoff/tia.toml")
+    assert list(configuration.corners)[:len(limits.corners)] == list(limits.corners)
+    assert "ff_hot_low_vdd" in configuration.corners and "ff_hot_low_vdd" not in limits.corners
+    assert [row["name"] for row in configuration.specs][:len(limits.specs)] == [row["name"] for row in limits.specs]
