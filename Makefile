@@ -20,15 +20,15 @@ $(VENV): pyproject.toml
 	touch $@
 
 netlist: $(VENV)
-	$(PYTHON) -m nipsizer netlist $(DESIGN) -o cells/tia.spice --bias cells/tia_bias.spice
+	$(PYTHON) -m nipsizer mismatch-rows --limits signoff/tia.limits.toml -o signoff/parts/tia_mismatch.toml
+	$(PYTHON) -m nipsizer netlist $(DESIGN) -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp
 
 layout: build/gds/tia.gds
 
-build/gds/tia.gds: $(DESIGN) $(wildcard nipsizer/*.py nipsizer/layout/*.py)
-	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz -r nipsizer/layout/tia.py -rd design=$(DESIGN) -rd output=$@
+build/gds/tia.gds: $(VENV) $(DESIGN) signoff/tia.limits.toml $(wildcard nipsizer/*.py nipsizer/layout/*.py)
+	$(PYTHON) -m nipsizer layout $(DESIGN) -o $@
 
-signoff:
+signoff: netlist layout
 	signoff run signoff/tia.toml
 
 vgs-check: $(VENV) layout

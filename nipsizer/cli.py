@@ -12,6 +12,16 @@ def main(argv=None):
     netlist.add_argument("design")
     netlist.add_argument("-o", "--output", default="cells/tia.spice")
     netlist.add_argument("--bias", default="cells/tia_bias.spice")
+    netlist.add_argument("--vgs", help="also write the gate-source bench here")
+
+    layout = commands.add_parser("layout", help="draw the layout of a design point with KLayout")
+    layout.add_argument("design")
+    layout.add_argument("-o", "--output", default="build/gds/tia.gds")
+    layout.add_argument("--limits", default="signoff/tia.limits.toml", help="the width row's limit is read from here")
+
+    rows = commands.add_parser("mismatch-rows", help="write the mismatch rows at the corners of a limits file")
+    rows.add_argument("--limits", default="signoff/tia.limits.toml")
+    rows.add_argument("-o", "--output", default="signoff/parts/tia_mismatch.toml")
 
     check = commands.add_parser("check", help="read a design point and report its area")
     check.add_argument("design")
@@ -34,7 +44,18 @@ def main(argv=None):
         if args.command == "netlist":
             from nipsizer import netlist as netlist_module
             command = f"nipsizer netlist {args.design} -o {args.output} --bias {args.bias}"
-            netlist_module.main(args.design, args.output, args.bias, command)
+            if args.vgs:
+                command += f" --vgs {args.vgs}"
+            netlist_module.main(args.design, args.output, args.bias, command, args.vgs)
+        elif args.command == "layout":
+            from nipsizer import layout as layout_module
+            layout_module.main(args.design, args.output, args.limits)
+        elif args.command == "mismatch-rows":
+            from pathlib import Path
+
+            from nipsizer import spec
+            command = f"nipsizer mismatch-rows --limits {args.limits} -o {args.output}"
+            Path(args.output).write_text(spec.mismatch_rows(spec.load(args.limits), command))
         elif args.command == "check":
             from nipsizer import design
             point = design.load(args.design)

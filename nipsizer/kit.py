@@ -1,4 +1,5 @@
 import os
+import subprocess
 from pathlib import Path
 
 from nipsizer import NipsizerError
@@ -13,6 +14,15 @@ PASSIVE_CORNERS = ("typ", "bcs", "wcs")
 FINGER_MIN_UM = 0.3
 FINGER_MAX_UM = 10.0
 FINGER_STEP_UM = 0.01
+
+# gds layer and datatype of the drawing and label layers in use
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
+    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "metal1_label": (8, 25), "metal2_label": (10, 25),
+}
+KLAYOUT_TIMEOUT_S = 600
 
 
 def check_kit(name):
@@ -39,3 +49,18 @@ def spiceinit():
 
 def klayout_path():
     return root() / "libs.tech/klayout"
+
+
+def klayout(script, variables, cwd):
+    """Run a KLayout Python script in batch mode with the kit's PCells; -rd gives it its variables."""
+    command = ["klayout", "-zz", "-r", str(script)]
+    for name, value in variables.items():
+        command += ["-rd", f"{name}={value}"]
+    environment = dict(os.environ, PDK_ROOT=str(root().parent), KLAYOUT_PATH=str(klayout_path()), PYTHONPATH=str(cwd))
+    try:
+        return subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=KLAYOUT_TIMEOUT_S)
+    except FileNotFoundError:
+        raise NipsizerError("klayout is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NipsizerError(f"{script}: klayout did not finish within {KLAYOUT_TIMEOUT_S} s") from None

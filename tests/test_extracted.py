@@ -125,5 +125,7 @@ def test_vgs_against_device_probe(tmp_path):
     bench = extracted.parse(done.stdout, "schematic")
     probe = extracted.parse(done.stdout, "probe", bench="vgs_probes")
     assert sorted(bench) == sorted(DEVICES)
-    assert bench["m2"] > 0
-    assert bench["m2"] == pytest.approx(probe["m2"], abs=0.1)
+    assert sorted(probe) == sorted(DEVICES)
+    for name in DEVICES:
+        assert bench[name] > 0, name
+        assert bench[name] == pytest.approx(probe[name], abs=0.1), name

@@ -1,31 +1,23 @@
 import json
-import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from conftest import ROOT
-from nipsizer import design, netlist
+from nipsizer import design, kit, layout as layout_script, netlist, spec
 
 db = pytest.importorskip("klayout.db", reason="the klayout Python module is not installed")
 pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
 
 POINT = ROOT / "designs/tia_hand.json"
-WIDTH_MAX_UM = 20.0
-POLY, ACTIV = (5, 0), (1, 0)
-LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}
+WIDTH_MAX_UM = spec.load(ROOT / "signoff/tia.limits.toml").bound("width", "max")
+POLY, ACTIV = kit.LAYERS["poly"], kit.LAYERS["activ"]
+LABELS = {kit.LAYERS[f"{metal}_label"]: kit.LAYERS[metal] for metal in ("metal1", "metal2")}
 
 
 def draw(point, output):
-    """The Makefile's klayout command, on another design point and output."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    environment = dict(os.environ, PDK_ROOT=pdk_root, PYTHONPATH=str(ROOT),
-                       KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
-    command = ["klayout", "-zz", "-r", "nipsizer/layout/tia.py", "-rd", f"design={point}", "-rd", f"output={output}"]
-    return subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True, timeout=300)
+    return layout_script.draw(point, output)
 
 
 @pytest.fixture(scope="module")
@@ -90,18 +82,18 @@ def refused(tmp_path_factory):
     data["transistors"]["m1"].update(w=39.6, l=2.0, ng=12)
     (folder / "wide.json").write_text(json.dumps(data))
     output = folder / "wide.gds"
-    return draw(folder / "wide.json", output), output
+    return draw(folder / "wide.json", output), output, folder / "wide.json"
 
 
 def test_wide_point_is_refused(refused):
-    done, _ = refused
+    done, _, _ = refused
     assert done.returncode != 0
     assert re.search(r"the cell is [\d.]+ um wide, more than 20 um", done.stdout), done.stdout
 
 
 def test_refused_point_leaves_no_gds(refused):
     # make has no .DELETE_ON_ERROR, so a file left behind would count as an up-to-date layout
-    _, output = refused
+    _, output, _ = refused
     assert not output.exists()
 
 
@@ -121,3 +113,12 @@ def test_rhigh_resistors_draw(tmp_path):
                  if str(instance.property(1)).startswith("r")}
     assert len(resistors) == 7
     assert all(name.startswith("rhigh") for name in resistors.values()), resistors
+
+
+def test_layout_verb_fails_on_a_refused_point(refused, tmp_path, capsys):
+    from nipsizer import cli
+
+    _, _, point = refused
+    assert cli.main(["layout", str(point), "-o", str(tmp_path / "wide.gds")]) == 2
+    assert "the layout script failed" in capsys.readouterr().err
+    assert not (tmp_path / "wide.gds").exists()

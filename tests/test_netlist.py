@@ -2,7 +2,7 @@ from conftest import ROOT
 from nipsizer import design, netlist
 
 # the command that 'make netlist' runs, which the header line records
-COMMAND = "nipsizer netlist designs/tia_hand.json -o cells/tia.spice --bias cells/tia_bias.spice"
+COMMAND = "nipsizer netlist designs/tia_hand.json -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp"
 
 
 def test_finger_counts_match_design_point():
@@ -15,6 +15,7 @@ def test_committed_netlists_are_current():
     point = design.load(ROOT / "designs/tia_hand.json")
     assert (ROOT / "cells/tia.spice").read_text() == netlist.write(point, COMMAND)
     assert (ROOT / "cells/tia_bias.spice").read_text() == netlist.write_bias(point, COMMAND)
+    assert (ROOT / "benches/vgs.sp").read_text() == netlist.write_vgs_bench(point, COMMAND)
 
 
 def test_sizes_are_written_in_full():

@@ -62,3 +62,32 @@ def test_configuration_adds_its_corners_to_the_limits():
     assert list(configuration.corners)[:len(limits.corners)] == list(limits.corners)
     assert "ff_hot_low_vdd" in configuration.corners and "ff_hot_low_vdd" not in limits.corners
     assert [row["name"] for row in configuration.specs][:len(limits.specs)] == [row["name"] for row in limits.specs]
+
+
+def test_committed_mismatch_rows_are_current(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    command = "nipsizer mismatch-rows --limits signoff/tia.limits.toml -o signoff/parts/tia_mismatch.toml"
+    expected = spec.mismatch_rows(spec.load("signoff/tia.limits.toml"), command)
+    assert (ROOT / "signoff/parts/tia_mismatch.toml").read_text() == expected
+
+
+def test_mismatch_rows_follow_the_corners(tmp_path):
+    text = LIMITS.read_text().replace('name = "ff_hot"', 'name = "ff_warm"')
+    (tmp_path / "other.limits.toml").write_text(text)
+    rows = tomllib.loads(spec.mismatch_rows(spec.load(tmp_path / "other.limits.toml"), "test"))["spec"]
+    assert [row["name"] for row in rows] == ["rin_mismatch", "saturation_mismatch", "zt_match"]
+    for row in rows:
+        assert row["corners"] == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_warm"]
+        assert row["samples"] == 40
+        assert str(row["samples"]) in row["about"]
+
+
+def test_configuration_rows_come_after_the_limits():
+    names = [row["name"] for row in spec.load(ROOT / "signoff/tia.toml").specs]
+    assert names.index("area") < names.index("rin_mismatch")
+
+
+def test_include_of_a_missing_file_fails(tmp_path):
+    (tmp_path / "config.toml").write_text(f'include = ["{LIMITS}", "{tmp_path}/absent.toml"]\n')
+    with pytest.raises(NipsizerError, match="absent.toml: no such limits file"):
+        spec.load(tmp_path / "config.toml")

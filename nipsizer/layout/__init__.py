@@ -1,0 +1,19 @@
+from pathlib import Path
+
+from nipsizer import NipsizerError, kit
+
+ROOT = Path(__file__).resolve().parents[2]
+SCRIPT = "nipsizer/layout/tia.py"
+LIMITS = "signoff/tia.limits.toml"
+
+
+def draw(design, output, limits=LIMITS):
+    """Run the layout script on a design point; the finished process, for its output and exit code."""
+    return kit.klayout(SCRIPT, {"design": design, "output": output, "limits": limits}, ROOT)
+
+
+def main(design, output, limits=LIMITS):
+    done = draw(design, output, limits)
+    print(done.stdout, end="")
+    if done.returncode != 0:
+        raise NipsizerError(f"{design}: the layout script failed with exit {done.returncode}")

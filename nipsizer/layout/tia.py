@@ -7,14 +7,9 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from nipsizer import design as design_module  # noqa: E402
-from nipsizer import netlist  # noqa: E402
+from nipsizer import kit, netlist, spec  # noqa: E402
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0), "nwell": (31, 0),
-    "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
-    "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal1_label": (8, 25), "metal2_label": (10, 25),
-}
+LAYERS = kit.LAYERS
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
 METALS = ("metal1", "metal2", "metal3", "metal4", "metal5")
 VIAS = ("via1", "via2", "via3", "via4")
@@ -31,7 +26,7 @@ MATCHED = (("m3", "m4"), ("m5", "m6"))
 
 # trunks of these nets keep a free track on either side
 QUIET = ("x", "g2", "cz", "pair_mirror", "tail", "in")
-WIDTH_MAX = 20.0
+WIDTH_MAX = spec.load(globals().get("limits", "signoff/tia.limits.toml")).bound("width", "max")
 
 MARGIN = 0.4
 CUT = 0.19
