@@ -19,9 +19,7 @@ VIAS = ("via1", "via2", "via3", "via4")
 ORDER = (("r",), ("m8", "m9"), ("m16", "m15"), ("m10", "m13"), ("m12",), ("m2",), ("m1",), ("cc",), ("rz",), ("m11",),
          ("m5", "m6"), ("m3", "m4"), ("m7",))
 
-# mirror-symmetric rows, each drain on one track with its trunk straight below it.
-# No dummies are drawn beside the pair, because benches/sat_margin.py takes every extracted
-# transistor and a dummy's zero vds fails its saturation check.
+# mirror-symmetric rows, each drain on one track with its trunk straight below it
 MATCHED = (("m3", "m4"), ("m5", "m6"))
 
 # trunks of these nets keep a free track on either side
