@@ -33,21 +33,24 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 |---|---|
 | `all` (default) | `venv`, `netlist`, `layout` and `signoff`, in that order |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
-| `netlist` | `cells/tia.spice` and `cells/tia_bias.spice` from `designs/tia_hand.json` |
-| `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout |
-| `signoff` | `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
+| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file |
+| `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
+| `signoff` | `netlist` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
 | `test` | the tests in `tests/` |
+| `study-NAME` | the study in `studies/NAME`, which writes its results file there (not run in CI) |
 | `clean` | removes the layout, simulation and sign-off outputs under `build/` |
 
-The committed netlists must equal what `make netlist` writes, and a test checks this.
+The committed netlists, the gate-source bench and the mismatch rows must equal what `make netlist` writes, and tests check this.
 
 ## Commands
 
 | Command | Action |
 |---|---|
 | `nipsizer check DESIGN` | reads a design point and prints its gate and resistor area |
-| `nipsizer netlist DESIGN [-o FILE] [--bias FILE]` | writes the cell netlist and the bench bias parameters |
+| `nipsizer netlist DESIGN [-o FILE] [--bias FILE] [--vgs FILE]` | writes the cell netlist, the bench include (sources, line and load capacitance, a copy of R) and the gate-source bench |
+| `nipsizer layout DESIGN [-o FILE]` | draws the layout with KLayout and the SG13_dev PCells, and refuses a cell wider than the width row allows |
+| `nipsizer mismatch-rows [--limits FILE] [-o FILE]` | writes the project's mismatch rows at the corners of the limits file |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
