@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from nipsizer import NipsizerError, files
 from nipsizer import design as design_module
 
 PORTS = ("in", "sense", "vref", "out", "ibias", "vdd", "vss")
@@ -134,5 +135,6 @@ def finger_counts(text):
 
 def main(point_path, output, bias_output, command):
     point = design_module.load(point_path)
-    Path(output).write_text(write(point, command))
-    Path(bias_output).write_text(write_bias(point, command))
+    if Path(output).resolve() == Path(bias_output).resolve():
+        raise NipsizerError(f"{output}: the netlist and the bias file must be two files")
+    files.replace_together({output: write(point, command), bias_output: write_bias(point, command)})

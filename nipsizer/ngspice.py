@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from nipsizer import NipsizerError
-from nipsizer import kit
+from nipsizer import files, kit
 
 TIMEOUT_S = 1800
 DECK = "run.sp"
@@ -30,8 +30,8 @@ def run(deck_text, folder, timeout=TIMEOUT_S):
 
     # one thread, because the kit's file leaves the count to ngspice and other runs share the cores
     init = "set num_threads=1\n" + kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(init)
-    (folder / DECK).write_text(deck_text)
+    files.write_text(folder / ".spiceinit", init)
+    files.write_text(folder / DECK, deck_text)
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -43,7 +43,7 @@ def run(deck_text, folder, timeout=TIMEOUT_S):
     except subprocess.TimeoutExpired:
         raise NipsizerError(f"{folder / DECK}: ngspice did not finish within {timeout} s") from None
 
-    (folder / LOG).write_text(done.stdout)
+    files.write_text(folder / LOG, done.stdout)
     if done.returncode != 0:
         raise NipsizerError(f"{folder / DECK}: ngspice exited with {done.returncode}{_first_error(done.stdout)}")
     return done.stdout

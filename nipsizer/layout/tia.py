@@ -7,6 +7,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from nipsizer import design as design_module  # noqa: E402
+from nipsizer import files  # noqa: E402
 from nipsizer import netlist  # noqa: E402
 
 LAYERS = {
@@ -523,7 +524,8 @@ def build(point, output):
     if len(list(layout.each_top_cell())) != 1:
         raise RuntimeError("the layout has more than one top cell")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
+    with files.replacing(output) as temporary:
+        layout.write(str(temporary))
     print(f"{point.cell}: {box.width():.2f} um by {box.height():.2f} um, {len(places)} trunks, written to {output}")
 
 
