@@ -82,9 +82,39 @@ def parse(data, source="<limits>"):
         for name in ("name", "figure"):
             if not isinstance(entry.get(name), str):
                 raise NipsizerError(f"{where}: field {name} is missing or not a string")
+        _row(entry, f"{source}: spec {entry['name']}", corners)
         specs.append(dict(entry))
 
     return Limits(source, data.get("kind", ""), kit_name, corners, specs)
+
+
+def _row(entry, where, corners):
+    at = entry.get("at", {})
+    if not isinstance(at, dict):
+        raise NipsizerError(f"{where}: at must be a table of parameters, not {at!r}")
+    for name, value in at.items():
+        values = value if isinstance(value, list) else [value]
+        if not values or not all(_parameter(item) for item in values):
+            raise NipsizerError(f"{where}: at.{name} must be a string, a number or a list of them, not {value!r}")
+
+    if "corners" in entry:
+        names = entry["corners"]
+        if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
+            raise NipsizerError(f"{where}: corners must be a list of corner names, not {names!r}")
+        unknown = [name for name in names if name not in corners]
+        if unknown:
+            raise NipsizerError(f"{where}: corners names {unknown[0]}, which is not a corner of the file")
+
+    if "samples" in entry:
+        samples = entry["samples"]
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+            raise NipsizerError(f"{where}: samples must be a whole number of 2 or more, not {samples!r}")
+
+
+def _parameter(value):
+    if isinstance(value, str):
+        return True
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 def _corner(entry, index, source):

@@ -62,3 +62,64 @@ def test_configuration_adds_its_corners_to_the_limits():
     assert list(configuration.corners)[:len(limits.corners)] == list(limits.corners)
     assert "ff_hot_low_vdd" in configuration.corners and "ff_hot_low_vdd" not in limits.corners
     assert [row["name"] for row in configuration.specs][:len(limits.specs)] == [row["name"] for row in limits.specs]
+
+
+def edited(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "edited.limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+RIN_AT = 'at = {cin = "0.2p"}'
+RIN_NAME = 'name = "rin"\n'
+OFFSET_SAMPLES = "samples = 40"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vdd = 1.2", "vdd = 0.001"),
+    ('cap = "wcs"', 'cap = "bcs"'),
+    ('res = "wcs"', 'res = "typ"'),
+    (RIN_AT, 'at = {cin = ["0.2p", 1e-12], vdd = 1.2, temp = -40}'),
+    (RIN_NAME, RIN_NAME + 'corners = ["tt", "ss_hot"]\n'),
+    (OFFSET_SAMPLES, "samples = 2"),
+])
+def test_just_inside_passes(tmp_path, old, new):
+    spec.load(edited(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd = 1.2", "vdd = 0", "corner tt: vdd must be positive"),
+    ("vdd = 1.2", "vdd = -1.2", "corner tt: vdd must be positive"),
+    ('name = "ss_cold"', 'name = "tt"', "corner tt is given twice"),
+    ('cap = "wcs"', 'cap = "high"', "corner ss_cold: cap 'high' is not one of typ, bcs, wcs"),
+    ('res = "wcs"', 'res = "nom"', "corner ss_cold: res 'nom' is not one of typ, bcs, wcs"),
+    (RIN_AT, 'at = "cin=0.2p"', "spec rin: at must be a table"),
+    (RIN_AT, "at = {cin = true}", "spec rin: at.cin must be a string, a number or a list of them"),
+    (RIN_AT, "at = {cin = []}", "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {cin = ["0.2p", ["1p"]]}', "spec rin: at.cin must be"),
+    (RIN_AT, "at = {cin = {value = 1}}", "spec rin: at.cin must be"),
+    (RIN_AT, "at = {cin = nan}", "spec rin: at.cin must be"),
+    (RIN_NAME, RIN_NAME + 'corners = ["tt", "tt_hot"]\n', "spec rin: corners names tt_hot, which is not a corner"),
+    (RIN_NAME, RIN_NAME + 'corners = "tt"\n', "spec rin: corners must be a list of corner names"),
+    (RIN_NAME, RIN_NAME + "corners = []\n", "spec rin: corners must be a list of corner names"),
+    (OFFSET_SAMPLES, "samples = 1", "spec output_offset: samples must be a whole number of 2 or more"),
+    (OFFSET_SAMPLES, "samples = 2.5", "spec output_offset: samples must be a whole number"),
+    (OFFSET_SAMPLES, "samples = true", "spec output_offset: samples must be a whole number"),
+])
+def test_just_outside_fails(tmp_path, old, new, message):
+    with pytest.raises(NipsizerError, match=message):
+        spec.load(edited(tmp_path, old, new))
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(NipsizerError, match="missing.limits.toml: no such limits file"):
+        spec.load(tmp_path / "missing.limits.toml")
+
+
+def test_missing_included_file_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text(f'include = "{tmp_path / "missing.limits.toml"}"\n')
+    with pytest.raises(NipsizerError, match="missing.limits.toml: no such limits file"):
+        spec.load(path)
