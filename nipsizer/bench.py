@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from nipsizer import NipsizerError, ngspice, spec
+from nipsizer import NipsizerError, files, ngspice, spec
 
 
 def deck(lines, header, cell, params):
@@ -24,9 +24,13 @@ def simulate(bench_path, corner, folder, cell, netlists, params, wanted):
         lines = bench_path.read_text().splitlines()
     except FileNotFoundError:
         raise NipsizerError(f"{bench_path}: no such bench") from None
+    folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells"
-    cells.mkdir(parents=True, exist_ok=True)
-    for name, text in netlists.items():
-        (cells / name).write_text(text)
+    cells.mkdir(exist_ok=True)
+    files.replace_together({cells / name: text for name, text in netlists.items()})
     text = deck(lines, spec.header(corner), cell, params)
-    return ngspice.figures(ngspice.run(text, folder), wanted)
+    output = ngspice.run(text, folder)
+    try:
+        return ngspice.figures(output, wanted)
+    except NipsizerError as error:
+        raise NipsizerError(f"{bench_path}: {error} (log {folder / ngspice.LOG})") from None

@@ -46,9 +46,23 @@ def main(argv=None):
             from nipsizer import extracted
             extracted.check(args.config, args.design, args.folder)
     except NipsizerError as error:
-        print(f"nipsizer: {error}", file=sys.stderr)
-        return 2
+        return refuse(error)
+    except OSError as error:
+        # one without a file name is not the user's input, so it keeps its traceback
+        if error.filename is None:
+            raise
+        return refuse(NipsizerError(f"{error.filename}: {reason(error)}"))
     return 0
+
+
+def refuse(error):
+    print(f"nipsizer: {error}", file=sys.stderr)
+    return 2
+
+
+def reason(error):
+    text = error.strerror or str(error)
+    return text[:1].lower() + text[1:]
 
 
 def bench_params(limits, bench, given):
