@@ -13,6 +13,10 @@ OPTIONS = {
 VREF_RANGE = (0.3, 0.5)
 R_NOMINAL_KOHM = 32.0
 
+# one 3.3 um by 2 um M8 finger nears weak inversion under 1 uA, and above 8.5 uA
+# M1's six-fold copy and the reference alone reach the 60 uA supply limit
+IBIAS_RANGE_UA = (1.0, 8.0)
+
 # transistors that each option needs, beside the common ones
 COMMON = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m16")
 BY_OPTION = {
@@ -33,8 +37,9 @@ class Design:
         if not VREF_RANGE[0] <= self.vref <= VREF_RANGE[1]:
             raise NipsizerError(f"{source}: vref {self.vref} V lies outside {VREF_RANGE[0]} to {VREF_RANGE[1]} V")
         self.ibias_ua = _number(data, "ibias_ua", source)
-        if self.ibias_ua <= 0:
-            raise NipsizerError(f"{source}: ibias_ua must be positive")
+        if not IBIAS_RANGE_UA[0] <= self.ibias_ua <= IBIAS_RANGE_UA[1]:
+            raise NipsizerError(f"{source}: ibias_ua {self.ibias_ua:g} uA lies outside "
+                                f"{IBIAS_RANGE_UA[0]:g} to {IBIAS_RANGE_UA[1]:g} uA")
         self.transistors = self._transistors()
         self.resistors = self._resistors()
         self.capacitors = self._capacitors()
@@ -136,15 +141,20 @@ class Resistor:
     def __init__(self, name, entry, source):
         where = _device(self, "resistor", name, entry, source, kit.RESISTORS, "neither rppd nor rhigh")
         self.segments = _field(entry, "segments", int, where)
-        if self.segments < 1 or self.w < 0.5 or self.l < 0.5:
-            raise NipsizerError(f"{where}: needs w and l of 0.5 um or more and one segment or more")
+        if self.segments < 1:
+            raise NipsizerError(f"{where}: segments must be 1 or more")
+        for side in ("w", "l"):
+            if getattr(self, side) < 0.5:
+                raise NipsizerError(f"{where}: {side} of {getattr(self, side):g} um is under 0.5 um")
 
 
 class Capacitor:
     def __init__(self, name, entry, source):
         where = _device(self, "capacitor", name, entry, source, kit.CAPACITORS, "not cmim")
-        if self.w < 7 or self.l < 7:
-            raise NipsizerError(f"{where}: the cmim model is valid from 7 um a side")
+        for side in ("w", "l"):
+            if getattr(self, side) < 7:
+                raise NipsizerError(f"{where}: {side} of {getattr(self, side):g} um is under 7 um, "
+                                    "where the cmim model starts")
 
 
 def check_finger(width, where):
