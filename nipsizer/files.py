@@ -10,8 +10,12 @@ def write_text(path, text):
     replace_together({path: text})
 
 
+def write_bytes(path, data):
+    replace_together({path: data})
+
+
 def replace_together(contents):
-    """Replace every file of {path: text} whole, or leave every one of them as it was."""
+    """Replace every file of {path: text or bytes} whole, or leave every one of them as it was."""
     targets = [Path(path) for path in contents]
     for path in targets:
         if path.is_dir():
@@ -22,15 +26,16 @@ def replace_together(contents):
         for path, text in zip(targets, contents.values()):
             temporaries[path] = _temporary(path)
             try:
-                with open(temporaries[path], "w") as stream:
+                with open(temporaries[path], "wb" if isinstance(text, bytes) else "w") as stream:
                     stream.write(text)
                     stream.flush()
                     os.fsync(stream.fileno())
             except OSError as error:
                 raise _naming(error, path) from error
 
-        # a hard link keeps each old file, so that a failed rename can put it back
-        for path in targets:
+        # a hard link keeps each old file, so that a failed rename can put it back; the last
+        # rename needs none, because nothing follows it
+        for path in targets[:-1]:
             if path.exists():
                 backups[path] = _temporary(path, ".old")
                 try:
@@ -56,31 +61,8 @@ def replace_together(contents):
                 os.unlink(leftover)
 
 
-@contextlib.contextmanager
-def replacing(path):
-    """A temporary path beside the target for a writer that takes a file name, renamed into place on success."""
-    path = Path(path)
-    if path.is_dir():
-        raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
-    temporary = _temporary(path)
-    try:
-        yield temporary
-        try:
-            descriptor = os.open(temporary, os.O_RDONLY)
-            try:
-                os.fsync(descriptor)
-            finally:
-                os.close(descriptor)
-            os.replace(temporary, path)
-        except OSError as error:
-            raise _naming(error, path) from error
-    finally:
-        with contextlib.suppress(FileNotFoundError):
-            os.unlink(temporary)
-
-
 def _temporary(path, suffix=None):
-    """An empty hidden file in the target's folder, with the target's suffix so that writers keep its format."""
+    """An empty hidden file in the target's folder, which can be renamed over it."""
     try:
         descriptor, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.",
                                             suffix=path.suffix if suffix is None else suffix)

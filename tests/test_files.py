@@ -100,22 +100,8 @@ def test_file_size_limit_keeps_both_targets(tmp_path):
     assert (small.read_text(), large.read_text()) == ("old a\n", "old b\n")
     assert listing(tmp_path) == ["a.spice", "b.spice"]
 
-
-def test_replacing_renames_what_the_writer_made(tmp_path):
+def test_bytes_are_written_as_given(tmp_path):
     target = tmp_path / "cell.gds"
-    with files.replacing(target) as temporary:
-        assert temporary.parent == tmp_path and temporary.suffix == ".gds"
-        temporary.write_bytes(b"layout")
-    assert target.read_bytes() == b"layout"
-    assert listing(tmp_path) == ["cell.gds"]
-
-
-def test_failed_writer_keeps_the_target(tmp_path):
-    target = tmp_path / "cell.gds"
-    target.write_bytes(b"old layout")
-    with pytest.raises(RuntimeError, match="write error"):
-        with files.replacing(target) as temporary:
-            temporary.write_bytes(b"half")
-            raise RuntimeError("write error")
-    assert target.read_bytes() == b"old layout"
+    files.write_bytes(target, b"\x00\x06\x00\x02\x02\x58\r\n")
+    assert target.read_bytes() == b"\x00\x06\x00\x02\x02\x58\r\n"
     assert listing(tmp_path) == ["cell.gds"]

@@ -18,12 +18,15 @@ POLY, ACTIV = (5, 0), (1, 0)
 LABELS = {(8, 25): (8, 0), (10, 25): (10, 0)}
 
 
-def draw(point, output):
+def draw(point, output, size_limit_kb=None):
     """The Makefile's klayout command, on another design point and output."""
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     environment = dict(os.environ, PDK_ROOT=pdk_root, PYTHONPATH=str(ROOT),
                        KLAYOUT_PATH=f"{pdk_root}/ihp-sg13g2/libs.tech/klayout")
     command = ["klayout", "-zz", "-r", "nipsizer/layout/tia.py", "-rd", f"design={point}", "-rd", f"output={output}"]
+    if size_limit_kb is not None:
+        # klayout would die of SIGXFSZ and leave its temporary, so the signal is ignored and the write fails
+        command = ["bash", "-c", f'trap "" XFSZ; ulimit -f {size_limit_kb}; exec "$@"', "bash", *command]
     return subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True, timeout=300)
 
@@ -121,3 +124,26 @@ def test_rhigh_resistors_draw(tmp_path):
                  if str(instance.property(1)).startswith("r")}
     assert len(resistors) == 7
     assert all(name.startswith("rhigh") for name in resistors.values()), resistors
+
+
+def test_file_size_limit_keeps_the_old_layout(tmp_path):
+    # the kit's PCell library writes copies of its modules of up to about 100 KB at start,
+    # and the layout takes about 130 KB
+    output = tmp_path / "tia.gds"
+    output.write_bytes(b"previous layout\n")
+    done = draw(POINT, output, size_limit_kb=120)
+    assert done.returncode != 0
+    assert "File too large" in done.stdout, done.stdout
+    assert output.read_bytes() == b"previous layout\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]
+
+
+def test_layout_replaces_the_old_one(tmp_path):
+    output = tmp_path / "tia.gds"
+    output.write_bytes(b"previous layout\n")
+    done = draw(POINT, output)
+    assert done.returncode == 0, done.stdout
+    layout = db.Layout()
+    layout.read(str(output))
+    assert layout.top_cell().name == "tia"
+    assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]

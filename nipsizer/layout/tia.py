@@ -524,8 +524,10 @@ def build(point, output):
     if len(list(layout.each_top_cell())) != 1:
         raise RuntimeError("the layout has more than one top cell")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    with files.replacing(output) as temporary:
-        layout.write(str(temporary))
+    # klayout's own file writer can report success when its last write fails, so the bytes are written here
+    options = pya.SaveLayoutOptions()
+    options.set_format_from_filename(str(output))
+    files.write_bytes(output, layout.write_bytes(options))
     print(f"{point.cell}: {box.width():.2f} um by {box.height():.2f} um, {len(places)} trunks, written to {output}")
 
 
