@@ -133,3 +133,15 @@ def test_missing_figure_names_bench_and_log(tmp_path):
     log = folder / "run.log"
     assert line == f"nipsizer: benches/op.sp: figure idd_total_ua was not printed (log {log})"
     assert log.is_file()
+
+
+@pytest.mark.parametrize("error", [TypeError("a programming error"), OSError(5, "Input/output error")])
+def test_other_errors_keep_their_traceback(monkeypatch, error):
+    from nipsizer import cli, design
+
+    def failing(path):
+        raise error
+
+    monkeypatch.setattr(design, "load", failing)
+    with pytest.raises(type(error)):
+        cli.main(["check", POINT])

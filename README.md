@@ -51,6 +51,8 @@ The committed netlists must equal what `make netlist` writes, and a test checks 
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
+When a command refuses its input or cannot write a file, it prints a message that starts with `nipsizer: ` on stderr and exits with status 2. A message about a file names that file, on one line. Every file is written to a temporary file in its target's folder and renamed into place, and `nipsizer netlist` replaces the netlist and the bias file together or leaves both as they were.
+
 `nipsizer sim` is meant for design work. It loads only the MOS, resistor and capacitor corner sections of the kit, while signoff loads the whole corner set, so its figures can differ slightly from the sign-off values. Each run uses one ngspice thread and leaves its deck and log in `build/sim/BENCH/CORNER/`. A bench parameter that the specification gives a single value is set from it, and one that takes several values must be chosen with `--param`.
 
 ## Continuous integration
