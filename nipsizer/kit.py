@@ -58,8 +58,9 @@ def klayout(script, variables, cwd):
         command += ["-rd", f"{name}={value}"]
     environment = dict(os.environ, PDK_ROOT=str(root().parent), KLAYOUT_PATH=str(klayout_path()), PYTHONPATH=str(cwd))
     try:
+        # klayout keeps python's ignored SIGXFSZ, so a file-size limit fails its write instead of killing it
         return subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=KLAYOUT_TIMEOUT_S)
+                              stderr=subprocess.STDOUT, text=True, timeout=KLAYOUT_TIMEOUT_S, restore_signals=False)
     except FileNotFoundError:
         raise NipsizerError("klayout is not on PATH") from None
     except subprocess.TimeoutExpired:

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from nipsizer import NipsizerError, files
 from nipsizer import design as design_module
 
 PORTS = ("in", "sense", "vref", "out", "ibias", "vdd", "vss")
@@ -189,7 +190,9 @@ def finger_counts(text):
 
 def main(point_path, output, bias_output, command, vgs_output=None):
     point = design_module.load(point_path)
-    Path(output).write_text(write(point, command))
-    Path(bias_output).write_text(write_bias(point, command))
+    texts = [(output, write(point, command)), (bias_output, write_bias(point, command))]
     if vgs_output:
-        Path(vgs_output).write_text(write_vgs_bench(point, command))
+        texts.append((vgs_output, write_vgs_bench(point, command)))
+    if len({Path(path).resolve() for path, _ in texts}) < len(texts):
+        raise NipsizerError(f"{output}: the netlist and the bias file must be two files, and the gate-source bench a third")
+    files.replace_together(dict(texts))

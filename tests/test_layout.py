@@ -1,6 +1,9 @@
 import json
+import os
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -18,6 +21,14 @@ LABELS = {kit.LAYERS[f"{metal}_label"]: kit.LAYERS[metal] for metal in ("metal1"
 
 def draw(point, output):
     return layout_script.draw(point, output)
+
+
+def draw_with_size_limit(point, output, size_limit_kb):
+    """The layout verb under a file-size limit, as a user's shell would run it."""
+    command = ["bash", "-c", f'ulimit -f {size_limit_kb}; exec "$@"', "bash",
+               sys.executable, "-m", "nipsizer", "layout", str(point), "-o", str(output)]
+    return subprocess.run(command, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
 
 
 @pytest.fixture(scope="module")
@@ -122,3 +133,26 @@ def test_layout_verb_fails_on_a_refused_point(refused, tmp_path, capsys):
     assert cli.main(["layout", str(point), "-o", str(tmp_path / "wide.gds")]) == 2
     assert "the layout script failed" in capsys.readouterr().err
     assert not (tmp_path / "wide.gds").exists()
+
+
+def test_file_size_limit_keeps_the_old_layout(tmp_path):
+    # the kit's PCell library writes copies of its modules of up to about 100 KB at start,
+    # and the layout takes about 130 KB
+    output = tmp_path / "tia.gds"
+    output.write_bytes(b"previous layout\n")
+    done = draw_with_size_limit(POINT, output, 120)
+    assert done.returncode != 0
+    assert "File too large" in done.stdout, done.stdout
+    assert output.read_bytes() == b"previous layout\n"
+    assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]
+
+
+def test_layout_replaces_the_old_one(tmp_path):
+    output = tmp_path / "tia.gds"
+    output.write_bytes(b"previous layout\n")
+    done = draw(POINT, output)
+    assert done.returncode == 0, done.stdout
+    layout = db.Layout()
+    layout.read(str(output))
+    assert layout.top_cell().name == "tia"
+    assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]

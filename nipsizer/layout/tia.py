@@ -7,7 +7,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from nipsizer import design as design_module  # noqa: E402
-from nipsizer import kit, netlist, spec  # noqa: E402
+from nipsizer import files, kit, netlist, spec  # noqa: E402
 
 LAYERS = kit.LAYERS
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh", "cap_cmim": "cmim"}
@@ -516,7 +516,10 @@ def build(point, output):
     if len(list(layout.each_top_cell())) != 1:
         raise RuntimeError("the layout has more than one top cell")
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
+    # klayout's own file writer can report success when its last write fails, so the bytes are written here
+    options = pya.SaveLayoutOptions()
+    options.set_format_from_filename(str(output))
+    files.write_bytes(output, layout.write_bytes(options))
     print(f"{point.cell}: {box.width():.2f} um by {box.height():.2f} um, {len(places)} trunks, written to {output}")
 
 

@@ -1,0 +1,87 @@
+import contextlib
+import errno
+import os
+import tempfile
+from pathlib import Path
+
+
+def write_text(path, text):
+    """Replace one file whole, or leave it as it was."""
+    replace_together({path: text})
+
+
+def write_bytes(path, data):
+    replace_together({path: data})
+
+
+def replace_together(contents):
+    """Replace every file of {path: text or bytes} whole, or leave every one of them as it was."""
+    targets = [Path(path) for path in contents]
+    for path in targets:
+        if path.is_dir():
+            raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
+
+    temporaries, backups, replaced = {}, {}, []
+    try:
+        for path, text in zip(targets, contents.values()):
+            temporaries[path] = _temporary(path)
+            try:
+                with open(temporaries[path], "wb" if isinstance(text, bytes) else "w") as stream:
+                    stream.write(text)
+                    stream.flush()
+                    os.fsync(stream.fileno())
+            except OSError as error:
+                raise _naming(error, path) from error
+
+        # a hard link keeps each old file, so that a failed rename can put it back; the last
+        # rename needs none, because nothing follows it
+        for path in targets[:-1]:
+            if path.exists():
+                backups[path] = _temporary(path, ".old")
+                try:
+                    os.unlink(backups[path])
+                    os.link(path, backups[path])
+                except OSError as error:
+                    raise _naming(error, path) from error
+
+        try:
+            for path in targets:
+                os.replace(temporaries[path], path)
+                replaced.append(path)
+        except OSError as error:
+            for done in reversed(replaced):
+                if done in backups:
+                    os.replace(backups.pop(done), done)
+                else:
+                    os.unlink(done)
+            raise _naming(error, path) from error
+    finally:
+        for leftover in [*temporaries.values(), *backups.values()]:
+            with contextlib.suppress(FileNotFoundError):
+                os.unlink(leftover)
+
+
+def _temporary(path, suffix=None):
+    """An empty hidden file in the target's folder, which can be renamed over it."""
+    try:
+        descriptor, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.",
+                                            suffix=path.suffix if suffix is None else suffix)
+    except OSError as error:
+        raise _naming(error, path) from error
+    os.close(descriptor)
+    os.chmod(name, _mode(path))
+    return Path(name)
+
+
+def _mode(path):
+    try:
+        return path.stat().st_mode & 0o7777
+    except FileNotFoundError:
+        mask = os.umask(0)
+        os.umask(mask)
+        return 0o666 & ~mask
+
+
+def _naming(error, path):
+    """The same error, naming the target rather than its temporary."""
+    return OSError(error.errno, error.strerror or str(error), str(path))
