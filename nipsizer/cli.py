@@ -51,11 +51,9 @@ def main(argv=None):
             from nipsizer import layout as layout_module
             layout_module.main(args.design, args.output, args.limits)
         elif args.command == "mismatch-rows":
-            from pathlib import Path
-
-            from nipsizer import spec
+            from nipsizer import files, spec
             command = f"nipsizer mismatch-rows --limits {args.limits} -o {args.output}"
-            Path(args.output).write_text(spec.mismatch_rows(spec.load(args.limits), command))
+            files.write_text(args.output, spec.mismatch_rows(spec.load(args.limits), command))
         elif args.command == "check":
             from nipsizer import design
             point = design.load(args.design)
