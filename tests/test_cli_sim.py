@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT, needs_ngspice
 
 
@@ -18,3 +20,15 @@ def flatness(tmp_path, cin):
 def test_param_overrides_the_deck_default(tmp_path):
     # benches/ac.sp sets its own cin default, which a chosen value must replace
     assert flatness(tmp_path, "1p") != flatness(tmp_path, "0.2p")
+
+
+@pytest.mark.parametrize("pair", ["cin", "=0.2p"])
+def test_param_without_equals_fails(pair, tmp_path):
+    command = [sys.executable, "-m", "nipsizer", "sim", "ac", "--corner", "tt", "--param", pair,
+               "--folder", str(tmp_path / "run")]
+    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert done.stderr.splitlines() == [f"nipsizer: --param {pair}: expected NAME=VALUE"]
+    assert not (tmp_path / "run").exists()
