@@ -37,7 +37,7 @@ def margins(text):
                     skipped.append(name)
                     continue
 
-                # an extracted device can have drain and source swapped, so take |vds|
+                # psp prints vds after its own drain-source swap, so |vds| matters only to a signed table
                 found.append((abs(vds) - vdss, name))
         table = {}
 

@@ -80,6 +80,16 @@ def test_pmos_row_is_read_as_printed(tmp_path, monkeypatch, capsys):
     assert M13[0] in err
 
 
+def test_signed_vds_is_read_by_magnitude(tmp_path, monkeypatch, capsys):
+    # psp swaps drain and source itself, so no kit device prints a negative vds, but a signed row
+    # of a pmos must still give |vds| - vdss and not a margin below -vds
+    rows = [(*M13, "-0.377362", "0.179394", "0.507206"), (*M2, "0.520075", "0.1192", "0.338231")]
+    code, out, err = run(FIGURES + table(rows), tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert printed_margin(out) == pytest.approx(197.968, abs=1e-4)
+    assert M13[0] in err
+
+
 def test_negative_margin_is_not_clipped(tmp_path, monkeypatch, capsys):
     rows = [(*M1, "0.1499", "0.1501", "0.330848"), (*M2, "0.520075", "0.1192", "0.338231")]
     code, out, _ = run(FIGURES + table(rows), tmp_path, monkeypatch, capsys)
