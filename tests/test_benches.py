@@ -56,6 +56,8 @@ def test_sat_margin_of_op_log(tmp_path):
     # xmswap has its drain 0.25 V above its source, and psp swaps them itself, so even
     # this pmos reads a positive vds in the probe and in the table
     assert probes["vd_minus_vs_swap"] == pytest.approx(0.25, abs=1e-9)
+    table = re.findall(r"^ +vds((?: +\S+)+)$", (tmp_path / "op/run.log").read_text(), re.MULTILINE)
+    assert sorted(float(value) for row in table for value in row.split()) == pytest.approx([0.25, 0.5, 0.5], abs=1e-6)
 
     # xmswap, with 0.25 V against a vdsat of about 0.15 V, sets the margin
     margins = {name: probes[f"vds_{name}"] - probes[f"vdss_{name}"] for name in ("n", "p", "swap")}
