@@ -98,7 +98,7 @@ def bench_params(limits, bench, given):
                 params[name] = value
     for pair in given:
         name, equals, value = pair.partition("=")
-        if not equals or not name:
+        if not equals or not name or not value:
             raise NipsizerError(f"--param {pair}: expected NAME=VALUE")
         params[name] = value
         several.pop(name, None)

@@ -22,7 +22,7 @@ def test_param_overrides_the_deck_default(tmp_path):
     assert flatness(tmp_path, "1p") != flatness(tmp_path, "0.2p")
 
 
-@pytest.mark.parametrize("pair", ["cin", "=0.2p"])
+@pytest.mark.parametrize("pair", ["cin", "=0.2p", "cin="])
 def test_param_without_equals_fails(pair, tmp_path):
     command = [sys.executable, "-m", "nipsizer", "sim", "ac", "--corner", "tt", "--param", pair,
                "--folder", str(tmp_path / "run")]
