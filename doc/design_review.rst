@@ -142,3 +142,23 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - low
      - Not met. With the bleed, M1 carries 24 uA, and a 1:1 reference would take the supply current past 60 uA. A filter on the bias gates with a 5 us time constant, inside the 20 us startup window, needs about 50 pF behind 100 kOhm by hand calculation, some twenty times the cell's area in MIM.
      - nipsizer:stretch_noise in signoff/pending.
+   * - RB-1
+     - A failed write left cells/tia.spice cut at 1024 of 1390 bytes (``ulimit -f 1``), and an unwritable ``--bias`` left the netlist and its bias file out of step. Six bad inputs (missing output folder, output path that is a folder, unwritable ``--bias``, file-size limit, run folder under a file, a string ``at``) ended in tracebacks.
+     - high
+     - Every file that nipsizer writes goes to a temporary beside its target and is renamed into place (nipsizer/files.py). The netlist, its bias file and the gate-source bench are replaced together or not at all. Each bad input ends in one line that names the path, with exit 2, and a missing figure names the bench and the log. The layout script writes its GDS the same way, because KLayout 0.30.8 can return from a failed write without an error.
+     - tests/test_cli_errors.py (each input run as a command, outputs unchanged byte for byte), tests/test_files.py and tests/test_layout.py (file-size limit on the layout).
+   * - RB-2
+     - The tests of the loop-gain, noise, settling and fundamental methods ran copies of them in tests/cases, so the sign of pm_deg in benches/stb.sp could be flipped with every test passing. Two more mutations survived: ``abs()`` removed from the vds reading of benches/sat_margin.py, and ``--param`` accepted without '='.
+     - high
+     - The committed op, mc, ac, stb, noise, startup and tran decks run in the tests on stand-in ``tia`` cells whose figures are worked out by hand, tight enough to catch a factor of 2 or a swapped sign. The copies are dropped. PSP swaps drain and source itself and never prints a negative vds, so the ``abs()`` mutation is caught by a unit test on a made-up table row only.
+     - tests/test_benches.py (the pm_deg sign in test_stb_two_pole_loop), tests/test_sat_margin.py (test_signed_vds_is_read_by_magnitude) and tests/test_cli_sim.py (test_param_without_equals_fails).
+   * - RB-3
+     - The design point loader and the limits reader were tested only at the finger minimum and the 10 nm grid.
+     - medium
+     - Every limit of both readers has a case just inside and one just outside. ibias_ua now has a range of 1 uA to 8 uA, like vref has: below 1 uA one M8 finger nears weak inversion, and above 8 uA M1 and the reference alone take the 60 uA budget. The limits reader checks ``at``, ``corners`` and ``samples`` of every row.
+     - tests/test_design.py and tests/test_spec.py.
+   * - RB-4
+     - The 0.2 pF line and the 0.1 pF load stood in six decks, the five sign-off corners three times in signoff/tia.toml, the 20 um width in three files, the device nets in nipsizer/netlist.py and again in benches/vgs.sp, and the KLayout call and layer numbers in two places each.
+     - low
+     - The line and load are parameters of the generated bias include, which a row's own ``at`` overrides. The mismatch rows are written by ``nipsizer mismatch-rows`` at the corners of the limits file (signoff/parts/tia_mismatch.toml). The layout script and its test read the width row of the limits file. benches/vgs.sp is written from the net table of the netlist writer. The layer table and the KLayout call are in nipsizer/kit.py, and ``nipsizer layout`` serves the Makefile and the tests. The ``signoff`` target depends on ``netlist`` and ``layout``.
+     - tests/test_netlist.py and tests/test_spec.py (generated files equal to the committed ones), tests/test_extracted.py (every probe of the generated vgs bench against the device's own reading), and signoff run.
