@@ -1,0 +1,4 @@
+.PHONY: study-noise
+
+study-noise: $(VENV)
+	$(PYTHON) studies/noise/study.py --folder build/studies/noise --output studies/noise/results.txt
