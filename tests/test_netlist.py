@@ -20,6 +20,8 @@ def test_committed_netlists_are_current():
 def test_sizes_are_written_in_full():
     point = design.load(ROOT / "designs/tia_hand.json")
     point.transistors["m1"].w = 123.45
+    point.transistors["m1"].l = 2.0
+    point.transistors["m1"].ng = 6
     point.resistors["r"].l = 15.48
     text = netlist.write(point, COMMAND)
     assert "xm1 in nbias vss vss sg13_lv_nmos w=123.45u l=2u ng=6" in text
