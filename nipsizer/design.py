@@ -13,8 +13,8 @@ OPTIONS = {
 VREF_RANGE = (0.3, 0.5)
 R_NOMINAL_KOHM = 32.0
 
-# one 3.3 um by 2 um M8 finger nears weak inversion under 1 uA, and at 8.6 uA
-# M1's six-fold copy and the reference alone take the whole 60 uA supply budget
+# an M8 finger nears weak inversion under 1 uA, and at 8.6 uA M1's six-fold
+# copy and the reference alone take the whole 60 uA supply budget
 IBIAS_RANGE_UA = (1.0, 8.0)
 
 # transistors that each option needs, beside the common ones
