@@ -1,0 +1,3 @@
+.PHONY: study-nulling_resistor
+study-nulling_resistor: $(VENV)
+	$(PYTHON) -m studies.nulling_resistor.run
