@@ -1,0 +1,3 @@
+.PHONY: study-supply_and_reference
+study-supply_and_reference: $(VENV)
+	$(PYTHON) -m studies.supply_and_reference.run

@@ -1,0 +1,159 @@
+import json
+import math
+
+import pytest
+
+from nipsizer import NipsizerError
+from studies import common
+from studies.large_signal import run as large_signal
+from studies.mismatch_before_cascode import run as mismatch
+from studies.supply_and_reference import run as supply
+
+STUDIES = common.ROOT / "studies"
+EARLIER = [("nulling_resistor", "design.json", "tia.spice"),
+           ("mismatch_before_cascode", "design.json", "tia.spice"),
+           ("supply_and_reference", "before_cascode.json", "before_cascode.spice")]
+
+
+def test_crossing_between_points():
+    assert common.crossing([0.2, 0.3, 0.4], [62.0, 61.0, 59.0], 60) == pytest.approx(0.35)
+
+
+def test_crossing_just_past_level():
+    assert common.crossing([1, 2], [60.0, 59.999], 60) == pytest.approx(1.0)
+    with pytest.raises(NipsizerError, match="never below"):
+        common.crossing([1, 2], [60.001, 60.0], 60)
+
+
+def test_crossing_takes_the_first_fall():
+    assert common.crossing([1, 2, 3, 4], [61, 59, 61, 59], 60) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("xs, ys, message", [
+    ([1, 2], [59, 58], "already below"),
+    ([1, 2, 3], [61, 62], "as many x as y"),
+    ([1], [61], "two or more"),
+    ([1, 2], [61, math.nan], "finite"),
+])
+def test_crossing_fails(xs, ys, message):
+    with pytest.raises(NipsizerError, match=message):
+        common.crossing(xs, ys, 60)
+
+
+def test_rising():
+    assert common.rising([1.0, 1.1], [58.0, 62.0], 60) == pytest.approx(1.05)
+    with pytest.raises(NipsizerError):
+        common.rising([1.0, 1.1], [61.0, 62.0], 60)
+
+
+def test_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nrin_mismatch,ff_hot sample 2 cin=0.2p,44.9,Ohm,schematic\n")
+    assert common.read_values(path) == [("rin_mismatch", "ff_hot sample 2 cin=0.2p", 44.9)]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("row,where,value\nrin,tt,forty\n", "not a number"),
+    ("row,where,value\nrin,tt,nan\n", "nan"),
+    ("row,place,value\nrin,tt,1\n", "columns"),
+    ("", "columns"),
+])
+def test_values_garbled(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(NipsizerError, match=message):
+        common.read_values(path)
+
+
+def test_values_missing(tmp_path):
+    with pytest.raises(NipsizerError, match="no such file"):
+        common.read_values(tmp_path / "values.csv")
+
+
+def test_samples():
+    values = [("zt_match", f"tt sample {index}", -index / 10) for index in range(1, 41)]
+    values.append(("rin", "tt cin=0.2p", 30.0))
+    found = common.samples(values, "zt_match")
+    assert len(found) == 40 and found[40] == -4.0
+    with pytest.raises(NipsizerError, match="not 1 to 40"):
+        common.samples(values[1:], "zt_match")
+
+
+@pytest.mark.parametrize("study, point, cell", EARLIER)
+def test_earlier_netlists(study, point, cell):
+    netlists = common.earlier_netlists(STUDIES / study / point, STUDIES / study / cell, "test")
+    assert "xm9 pbias ibias vss vss" in netlists["tia.spice"]
+    assert "mm_ok=0" in netlists["tia_bias.spice"]
+
+
+def test_earlier_netlists_of_another_point():
+    with pytest.raises(NipsizerError, match="against"):
+        common.earlier_netlists(STUDIES / "nulling_resistor/design.json", STUDIES / "mismatch_before_cascode/tia.spice", "test")
+
+
+def sizes(study):
+    data = json.loads((STUDIES / study / "design.json").read_text())
+    return data, (STUDIES / study / "tia.spice").read_text()
+
+
+def test_sizes_one_finger_off():
+    data, text = sizes("nulling_resistor")
+    common.check_sizes(data, text, "case")
+    data["transistors"]["m13"]["ng"] = 4
+    with pytest.raises(NipsizerError, match="m13 has ng=3"):
+        common.check_sizes(data, text, "case")
+
+
+def test_sizes_missing_and_extra_device():
+    data, text = sizes("nulling_resistor")
+    with pytest.raises(NipsizerError, match="m13 of the design point is not"):
+        common.check_sizes(data, text.replace("xm13 ", "* xm13 "), "case")
+    del data["transistors"]["m13"]
+    with pytest.raises(NipsizerError, match="m13 is not in the design point"):
+        common.check_sizes(data, text, "case")
+
+
+def test_sizes_garbled():
+    data, text = sizes("nulling_resistor")
+    with pytest.raises(NipsizerError, match="m2 has w=None"):
+        common.check_sizes(data, text.replace("w=20u", "w=twenty"), "case")
+    with pytest.raises(NipsizerError, match="no device"):
+        common.check_sizes({}, text, "case")
+
+
+def test_least_device(tmp_path):
+    folder = tmp_path / "spec/op/ff_hot_sample_7"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("sat_margin_mv = 31.8850\nsmallest margin in n.xdut.xpair.xm6.nsg13_lv_n\n")
+    assert mismatch.least_device(tmp_path, "ff_hot", 7) == "xm6"
+    (folder / "post.log").write_text("sat_margin.py: no transistor table\n")
+    with pytest.raises(NipsizerError, match="names no device"):
+        mismatch.least_device(tmp_path, "ff_hot", 7)
+    with pytest.raises(NipsizerError, match="names no device"):
+        mismatch.least_device(tmp_path, "ff_hot", 8)
+
+
+def currents(*values):
+    return {("point", "ff_hot", scale): {"idd_ua": value} for scale, value in zip(supply.SCALES, values)}
+
+
+def test_reference_room():
+    assert supply.reference_room(currents(57.0, 59.0, 61.0), "point", "ff_hot") == pytest.approx(1.075)
+    assert supply.reference_room(currents(60.0, 62.0, 64.0), "point", "ff_hot") == 1.0
+    assert supply.reference_room(currents(57.0, 58.0, 59.999), "point", "ff_hot") is None
+
+
+def test_room_text_takes_the_least():
+    assert supply.room_text([1.07, None, 1.04]) == "4.0"
+    assert supply.room_text([1.04, 1.07]) == "4.0"
+    assert supply.room_text([None, None]) == "more than 10"
+
+
+def test_large_signal_judge():
+    names = ["tt", "ss_hot"]
+    assert large_signal.judge({"tt": -0.3, "ss_hot": -0.7}, names) == ("ss_hot", "tt", True)
+    assert large_signal.judge({"tt": -0.7, "ss_hot": -0.3}, names) == ("tt", "ss_hot", True)
+    assert large_signal.judge({"tt": -1.001, "ss_hot": -0.3}, names)[2] is False
+    assert large_signal.judge({"tt": -1.0, "ss_hot": 1.0}, names)[2] is True
+    with pytest.raises(NipsizerError, match="no large_signal value at ss_hot"):
+        large_signal.judge({"tt": -0.3}, names)
