@@ -40,7 +40,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-6
      - The transimpedance and large-signal stretch rows were judged out of reach.
      - medium
-     - Both rows stay in the table and are measured. The transimpedance row is missed at ff_cold and, by 0.1 kOhm, at ss_hot, as the analysis says. The large-signal row is met by the hand-sized point (-0.70 dB at worst after extraction), because in the tran bench the 10 uA peak compresses the fundamental by less than 1 dB.
+     - Both rows stay in the table and are measured. The transimpedance row is missed at ff_cold and, by 0.1 kOhm, at ss_hot, as the analysis says. The large-signal row is met by the hand-sized point (-0.70 dB at worst after extraction, at ss_low_rc_hot), because in the tran bench the 10 uA peak compresses the fundamental by less than 1 dB. The figure is from studies/large_signal (``make study-large_signal``).
      - signoff run's stretch notes, and nipsizer:stretch_transimpedance in signoff/pending.
    * - DR-7
      - The noise budget left out the mirror and flicker noise.
@@ -88,12 +88,12 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - Two-stage amplifier, a bleed of 12 uA beside 12 uA in R, so 24 uA in M2, and vref at 0.3 V. The cascode option was tried and left off (doc/tia.rst).
      - rin and phase_margin rows in signoff run.
    * - R2-1
-     - No check held the TIA under mismatch. Simulated: 40 samples at each corner kept every transistor saturated (48 mV at worst, the diode M8 at ff_hot) and rin at 84 Ohm or less, but Zt was 3.7 % to 7.7 % below R, at nominal devices too.
+     - No check held the TIA under mismatch. Simulated on the schematic of an earlier point: 40 samples at each corner kept every transistor saturated (53.2 mV at worst, the bleed M13 at ff_hot, with diode-connected devices not counted) and rin at 83.7 Ohm or less, but Zt was 2.3 % to 8.1 % below R, and 3.3 % to 6.2 % below at nominal devices. The figures are from studies/mismatch_before_cascode (``make study-mismatch_before_cascode``).
      - high
      - rin_mismatch, saturation_mismatch and zt_match rows in signoff/tia.toml. Zt was brought within 3 % by the cascode on the PMOS bias branch (RV-1) and a bleed at L = 4 um. Mismatch runs on the search's finalists wait for the search.
      - signoff run; nipsizer:search in signoff/pending.
    * - R2-2
-     - Phase margin was never run at the crossings. Simulated on the schematic with three 12 um nulling-resistor segments: 31 degrees at ff with high resistance and capacitance at -40 C, with every sign-off corner above 63 degrees.
+     - Phase margin was never run at the crossings. Simulated on the schematic with three 12 um nulling-resistor segments: 31.2 degrees at ff with high resistance and capacitance at -40 C, with every sign-off corner at 65.8 degrees or more. The figures are from studies/nulling_resistor (``make study-nulling_resistor``).
      - high
      - Shorter nulling-resistor segments, a larger Miller capacitor, and the five crossings as corners of signoff/tia.toml, so stb runs there with the three source resistances in every sign-off run.
      - The phase_margin row in signoff run.
@@ -103,9 +103,9 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - doc/comparator.rst gives the port table and polarities, and requires a holding latch that keeps the last decision through reset, checked over eight latch periods in tran.
      - Not built yet (nipsizer:comparator).
    * - RV-1
-     - The bleed's current did not track M1's. M9's drain sat at vdd - VSG10 and M8's at VGS8, so M9 carried 22 % more than M8 at ff_cold, the bleed 14.3 uA and R only 9.5 uA. This was the larger part of the Zt miss.
+     - The bleed's current did not track M1's. M9's drain sat at vdd - VSG10 and M8's at VGS8, so M9 carried 22 % more than M8 at ff_cold, the bleed 14.3 uA and R only 9.5 uA. This was the larger part of the Zt miss. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - high
-     - m15 cascodes m9 with its gate on ibias, over a second diode m16 stacked on m8, so m9's drain sits about 20 mV below VGS8. The bleed then carries 12 uA at every corner, the supply current at ff_hot fell from 57.4 uA to 52.6 uA, and the saving pays for a 16 uA second stage.
+     - m15 cascodes m9 with its gate on ibias, over a second diode m16 stacked on m8, so m9's drain sits 16 mV to 35 mV below VGS8. The bleed then carries 11.8 uA to 12.0 uA at every corner, the supply current at ff_hot fell from 57.7 uA to 52.6 uA, and the saving pays for a 16 uA second stage. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - zt_match and supply_current in signoff run.
    * - RV-2
      - saturation_mismatch counted diode-connected devices, which set its minimum, so a real device could fall to a few mV unseen.
@@ -113,7 +113,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - sat_margin.py skips diode-connected and dummy devices. The row keeps a minimum of 0 mV, as the second review's case asks for mismatch samples. The 50 mV of DR-3 is a search constraint and waits for the search.
      - tests/test_sat_margin.py and tests/test_bench_checks.py (against direct device probes).
    * - RV-3
-     - The phase margin falls below 60 degrees with a line capacitance above about 0.35 pF (56.7 degrees at 0.5 pF, ff_hot, 10 MOhm, schematic).
+     - The phase margin falls below 60 degrees with a line capacitance above 0.39 pF (56.5 degrees at 0.5 pF, ff_hot, 10 MOhm, schematic). The figures are from studies/line_capacitance (``make study-line_capacitance``).
      - medium
      - No change. The specification gives the line as 0.2 pF with no tolerance, and the rows run there. A larger line needs a larger Cc at the cost of rin.
      - The phase_margin row at 0.2 pF in signoff run.
@@ -128,14 +128,14 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - The copy's segments carry mm_ok=0, so it holds the corner's nominal value.
      - tests/test_bench_checks.py (zt_error_pct against the resistor alone).
    * - RV-6
-     - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection.
+     - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 removed the excess: the output now moves 1.00 V/V with vdd at tt (op at 1.08 V and 1.32 V). A supply-rejection figure is not in the specification and was not added.
+     - The cascode of RV-1 removed the excess: the output now moves 1.005 V/V with vdd at tt (op at 1.08 V and 1.32 V, studies/supply_and_reference). A supply-rejection figure is not in the specification and was not added.
      - Not covered.
    * - RV-7
-     - Every branch scales with the ideal 4 uA reference, and 5 % more reference broke the 60 uA row.
+     - Every branch scales with the ideal 4 uA reference, and 5 % more reference broke the 60 uA row (60.3 uA at ff_hot). The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 cut the supply current at ff_hot to 56.2 uA with the larger second stage, which leaves room for about 6 % more reference. The reference's tolerance is not in the specification.
+     - The cascode of RV-1 cut the supply current at ff_hot to 56.6 uA with the larger second stage, which leaves room for 6.1 % more reference (studies/supply_and_reference). The reference's tolerance is not in the specification.
      - The supply_current row in signoff run.
    * - RV-8
      - The noise design does not follow DR-7 (M1 and M8 at 1:1, 32 um2 each).
