@@ -57,28 +57,27 @@ def earlier_netlists(design_path, cell_path, command):
         raise NipsizerError(f"{design_path}: not valid JSON ({error})") from None
     check_sizes(data, text, str(cell_path))
 
-    resistor = design.Resistor("r", data["resistors"]["r"], str(design_path))
-    point = SimpleNamespace(cell=data["cell"], vref=float(data["vref"]), ibias_ua=float(data["ibias_ua"]),
-                            resistors={"r": resistor})
+    try:
+        resistor = design.Resistor("r", data["resistors"]["r"], str(design_path))
+        point = SimpleNamespace(cell=data["cell"], vref=float(data["vref"]), ibias_ua=float(data["ibias_ua"]),
+                                resistors={"r": resistor})
+    except (KeyError, TypeError, ValueError) as error:
+        raise NipsizerError(f"{design_path}: no usable cell, vref, ibias_ua or resistor r ({error!r})") from None
     return {f"{point.cell}.spice": text, f"{point.cell}_bias.spice": netlist.write_bias(point, command)}
 
 
 def check_sizes(data, text, source):
-    """Fails unless every device of the point has exactly its sizes in the netlist, and no other device is there."""
+    """Fails unless every device of the point has its sizes in the netlist, and no other device is there."""
+    try:
+        expected = _sizes(data)
+    except (AttributeError, KeyError, TypeError) as error:
+        raise NipsizerError(f"{source}: the design point has an unreadable device entry ({error!r})") from None
+
     lines = {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower().startswith("x") and words[0].lower() != "xpair":
             lines[words[0][1:].lower()] = dict(SIZE.findall(line))
-
-    expected = {}
-    for name, entry in data.get("transistors", {}).items():
-        expected[name] = {"w": entry["w"], "l": entry["l"], "ng": entry["ng"]}
-    for name, entry in data.get("resistors", {}).items():
-        for index in range(entry["segments"]):
-            expected[f"{name}_{index}"] = {"w": entry["w"], "l": entry["l"]}
-    for name, entry in data.get("capacitors", {}).items():
-        expected[name] = {"w": entry["w"], "l": entry["l"]}
 
     if not expected:
         raise NipsizerError(f"{source}: the design point holds no device")
@@ -91,6 +90,18 @@ def check_sizes(data, text, source):
     extra = sorted(set(lines) - set(expected))
     if extra:
         raise NipsizerError(f"{source}: device {extra[0]} is not in the design point")
+
+
+def _sizes(data):
+    expected = {}
+    for name, entry in data.get("transistors", {}).items():
+        expected[name] = {"w": entry["w"], "l": entry["l"], "ng": entry["ng"]}
+    for name, entry in data.get("resistors", {}).items():
+        for index in range(entry["segments"]):
+            expected[f"{name}_{index}"] = {"w": entry["w"], "l": entry["l"]}
+    for name, entry in data.get("capacitors", {}).items():
+        expected[name] = {"w": entry["w"], "l": entry["l"]}
+    return expected
 
 
 def nominal(jobs, deck=None):

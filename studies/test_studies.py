@@ -119,6 +119,19 @@ def test_sizes_garbled():
         common.check_sizes(data, text.replace("w=20u", "w=twenty"), "case")
     with pytest.raises(NipsizerError, match="no device"):
         common.check_sizes({}, text, "case")
+    del data["transistors"]["m2"]["w"]
+    with pytest.raises(NipsizerError, match="unreadable device entry"):
+        common.check_sizes(data, text, "case")
+
+
+def test_earlier_netlists_without_resistor(tmp_path):
+    data, text = sizes("nulling_resistor")
+    data["resistors"]["r"]["type"] = "metal"
+    (tmp_path / "design.json").write_text(json.dumps(data))
+    with pytest.raises(NipsizerError, match="resistor r"):
+        common.earlier_netlists(tmp_path / "design.json", STUDIES / "nulling_resistor/tia.spice", "test")
+    with pytest.raises(NipsizerError, match="no such file"):
+        common.earlier_netlists(tmp_path / "missing.json", STUDIES / "nulling_resistor/tia.spice", "test")
 
 
 def test_least_device(tmp_path):
