@@ -130,12 +130,12 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - RV-6
      - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 removed the excess: the output now moves 1.005 V/V with vdd at tt (op at 1.08 V and 1.32 V, studies/supply_and_reference). A supply-rejection figure is not in the specification and was not added.
+     - The cascode of RV-1 removed the excess: the output now moves 1.005 V/V with vdd at tt (op at 1.08 V and 1.32 V in studies/supply_and_reference, ``make study-supply_and_reference``). A supply-rejection figure is not in the specification and was not added.
      - Not covered.
    * - RV-7
      - Every branch scales with the ideal 4 uA reference, and 5 % more reference broke the 60 uA row (60.3 uA at ff_hot). The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 cut the supply current at ff_hot to 56.6 uA with the larger second stage, which leaves room for 6.1 % more reference (studies/supply_and_reference). The reference's tolerance is not in the specification.
+     - The cascode of RV-1 cut the supply current at ff_hot to 56.6 uA with the larger second stage, which leaves room for 6.1 % more reference (studies/supply_and_reference, ``make study-supply_and_reference``). The reference's tolerance is not in the specification.
      - The supply_current row in signoff run.
    * - RV-8
      - The noise design does not follow DR-7 (M1 and M8 at 1:1, 32 um2 each).
