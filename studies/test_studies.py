@@ -1,5 +1,6 @@
 import json
 import math
+import shutil
 
 import pytest
 
@@ -10,6 +11,7 @@ from studies.mismatch_before_cascode import run as mismatch
 from studies.supply_and_reference import run as supply
 
 STUDIES = common.ROOT / "studies"
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 EARLIER = [("nulling_resistor", "design.json", "tia.spice"),
            ("mismatch_before_cascode", "design.json", "tia.spice"),
            ("supply_and_reference", "before_cascode.json", "before_cascode.spice")]
@@ -170,3 +172,37 @@ def test_large_signal_judge():
     assert large_signal.judge({"tt": -1.0, "ss_hot": 1.0}, names)[2] is True
     with pytest.raises(NipsizerError, match="no large_signal value at ss_hot"):
         large_signal.judge({"tt": -0.3}, names)
+
+
+def test_check_resistor():
+    supply.check_resistor({"r_ua": 12.05, "r_copy_ua": 12.0}, "case")
+    supply.check_resistor({"r_ua": 11.95, "r_copy_ua": 12.0}, "case")
+    with pytest.raises(NipsizerError, match="12.070 uA from the branches"):
+        supply.check_resistor({"r_ua": 12.07, "r_copy_ua": 12.0}, "case")
+    with pytest.raises(NipsizerError, match="11.930 uA from the branches"):
+        supply.check_resistor({"r_ua": 11.93, "r_copy_ua": 12.0}, "case")
+    with pytest.raises(NipsizerError):
+        supply.check_resistor({"r_ua": math.nan, "r_copy_ua": 12.0}, "case")
+
+
+def branches(tmp_path, netlists, corner):
+    job = ("branches", common.corners()[corner], tmp_path / corner, netlists, {}, supply.FIGURES)
+    return common.nominal([job], STUDIES / "supply_and_reference/branches.sp")[0]
+
+
+@needs_ngspice
+@pytest.mark.parametrize("point", ["before_cascode", "current"])
+def test_branches_deck(tmp_path, point):
+    netlists = supply.points(STUDIES / "supply_and_reference")[point][0]
+    run = branches(tmp_path, netlists, "ff_cold")
+    assert run["r_ua"] == pytest.approx(run["r_copy_ua"], rel=1e-3)
+    assert run["m8_ua"] == pytest.approx(4.0, rel=1e-3)
+    supply.check_resistor(run, point)
+
+
+@needs_ngspice
+def test_branches_deck_without_bleed(tmp_path):
+    netlists = dict(supply.points(STUDIES / "supply_and_reference")["current"][0])
+    netlists["tia.spice"] = "\n".join(line for line in netlists["tia.spice"].splitlines() if not line.startswith("xm13 "))
+    with pytest.raises(NipsizerError):
+        branches(tmp_path, netlists, "tt")

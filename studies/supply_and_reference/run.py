@@ -7,7 +7,7 @@ from nipsizer import NipsizerError, design
 from studies import common
 
 NAME = "supply_and_reference"
-FIGURES = ["idd_ua", "out_v", "m8_ua", "m9_ua", "bleed_ua", "r_ua", "m9_below_m8_mv"]
+FIGURES = ["idd_ua", "out_v", "m8_ua", "m9_ua", "bleed_ua", "r_ua", "r_copy_ua", "m9_below_m8_mv"]
 SUPPLIES = (1.08, 1.32)
 SCALES = (1.0, 1.05, 1.1)
 LIMIT_UA = 60
@@ -52,6 +52,8 @@ def main():
             jobs.append(("branches", replace(corners["tt"], vdd=vdd), folder / point / f"tt_vdd_{vdd:g}", netlists, {}, FIGURES))
             keys.append((point, "tt", vdd))
     found = dict(zip(keys, common.nominal(jobs, deck)))
+    for key, run in found.items():
+        check_resistor(run, key)
 
     branches = [("point", "corner", "idd_ua", "m8_ua", "m9_ua", "m9_over_m8_pct", "bleed_ua", "r_ua", "m9_below_m8_mv")]
     for point in chosen:
@@ -77,6 +79,12 @@ def main():
         f"reference_room_pct: extra reference current at which the supply current reaches {LIMIT_UA} uA at the first corner,",
         f"interpolated over reference scales {', '.join(f'{scale:g}' for scale in SCALES)}",
     ])
+
+
+def check_resistor(run, where):
+    """The current in R from the branch currents must match the copy of R across the same voltage."""
+    if not abs(run["r_ua"] - run["r_copy_ua"]) <= 0.005 * abs(run["r_copy_ua"]):
+        raise NipsizerError(f"{where}: R carries {run['r_ua']:.3f} uA from the branches but {run['r_copy_ua']:.3f} uA in its copy")
 
 
 def reference_room(found, point, name):
