@@ -105,7 +105,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - RV-1
      - The bleed's current did not track M1's. M9's drain sat at vdd - VSG10 and M8's at VGS8, so M9 carried 22 % more than M8 at ff_cold, the bleed 14.3 uA and R only 9.5 uA. This was the larger part of the Zt miss. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - high
-     - m15 cascodes m9 with its gate on ibias, over a second diode m16 stacked on m8, so m9's drain sits 16 mV to 35 mV below VGS8. The bleed then carries 11.8 uA to 12.0 uA at every corner, the supply current at ff_hot fell from 57.7 uA to 52.6 uA, and the saving pays for a 16 uA second stage. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
+     - m15 cascodes m9 with its gate on ibias, over a second diode m16 stacked on m8, so m9's drain sits 16 mV to 35 mV below VGS8. The bleed then carries 11.8 uA to 12.0 uA at the five sign-off corners, the supply current at ff_hot fell from 57.7 uA to 52.6 uA, and the saving pays for a 16 uA second stage. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - zt_match and supply_current in signoff run.
    * - RV-2
      - saturation_mismatch counted diode-connected devices, which set its minimum, so a real device could fall to a few mV unseen.
@@ -128,7 +128,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - The copy's segments carry mm_ok=0, so it holds the corner's nominal value.
      - tests/test_bench_checks.py (zt_error_pct against the resistor alone).
    * - RV-6
-     - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection. The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
+     - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection. The figure is from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
      - The cascode of RV-1 removed the excess: the output now moves 1.005 V/V with vdd at tt (op at 1.08 V and 1.32 V in studies/supply_and_reference, ``make study-supply_and_reference``). A supply-rejection figure is not in the specification and was not added.
      - Not covered.
