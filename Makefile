@@ -35,8 +35,8 @@ vgs-check: $(VENV) layout
 	$(PYTHON) -m nipsizer vgs-check --design $(DESIGN)
 
 test: $(VENV)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/sim build/signoff .pytest_cache
-	find nipsizer tests -name __pycache__ -type d -prune -exec rm -rf {} +
+	rm -rf build/gds build/sim build/signoff build/studies .pytest_cache
+	find nipsizer tests studies -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -37,7 +37,7 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 | `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
 | `signoff` | `netlist` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
-| `test` | the tests in `tests/` |
+| `test` | the tests in `tests/` and `studies/` |
 | `study-NAME` | the study in `studies/NAME`, which writes its results file there (not run in CI) |
 | `clean` | removes the layout, simulation and sign-off outputs under `build/` |
 
