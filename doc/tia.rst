@@ -1,7 +1,7 @@
 Transimpedance amplifier
 ========================
 
-The TIA converts the electrode current of one array row into a voltage for the row's lock-in channel. The input current enters the source of the common-gate device M2, and its drain current develops the output across the load resistor R (32 kOhm nominal, rppd) to vdd. A two-stage regulation amplifier compares the input node with vref and drives the gate of M2, so the input node is held at vref and the input resistance of the common-gate stage is divided by the loop gain. M1 sinks the standing current of M2. A PMOS bleed (M13) feeds half of that current into the output node, so M2 carries 24 uA while R carries 12 uA. Every current is mirrored from the reference on ibias. The topology follows the thesis "CMOS Electrochemical Camera for Biological Cell Impedance Imaging" (section 2.2) with the changes that the 1.2 V supply forces.
+The TIA converts the electrode current of one array row into a voltage for the row's lock-in channel. The input current enters the source of the common-gate device M2, and its drain current develops the output across the load resistor R (32 kOhm nominal, rppd) to vdd. A two-stage regulation amplifier compares the input node with vref and drives the gate of M2, so the input node is held at vref and the input resistance of the common-gate stage is divided by the loop gain. M1 sinks the standing current of M2. A PMOS bleed (M13) feeds about half of that current into the output node, so M2 carries about 25 uA while R carries about 13 uA. Every current is mirrored from the reference on ibias. The topology follows the thesis "CMOS Electrochemical Camera for Biological Cell Impedance Imaging" (section 2.2) with the changes that the 1.2 V supply forces.
 
 The cell is sized by hand in designs/tia_hand.json, whose notes give the reason for each size. ``make netlist`` writes cells/tia.spice from it, and ``make layout`` draws build/gds/tia.gds with KLayout and the SG13_dev PCells.
 
@@ -27,55 +27,57 @@ Circuit
 =======  ======  ===================  ====  ===================================================
 Device   Type    W / L (um)           ng    Role
 =======  ======  ===================  ====  ===================================================
-M1       NMOS    19.8 / 2             6     input bias sink, 24 uA
+M1       NMOS    16.4 / 4             4     input bias sink, 24.8 uA at tt
 M2       NMOS    20 / 0.3             4     common-gate device
 M3, M4   PMOS    10 / 0.5             2     regulation pair (subcircuit tia_pair), sense and vref
 M5, M6   NMOS    3 / 1                3     mirror load of the pair (in tia_pair)
-M7       PMOS    13.2 / 2             2     tail, 8 uA
-M8       NMOS    3.3 / 2              1     lower bias diode; M1 and M9 mirror it
-M16      NMOS    4.6 / 2              1     upper bias diode, stacked on M8 under ibias
-M9       NMOS    3.3 / 2              1     feeds the PMOS bias diode, 4 uA
+M7       PMOS    19.8 / 3             2     tail, 8 uA
+M8       NMOS    2.75 / 4             1     lower bias diode; M1 and M9 mirror it
+M16      NMOS    7.7 / 2              1     upper bias diode, stacked on M8 under ibias
+M9       NMOS    2.75 / 4             1     feeds the PMOS bias diode, 4 uA
 M15      NMOS    3.3 / 2              1     cascode of M9, gate on ibias
-M10      PMOS    6.6 / 2              1     PMOS bias diode
+M10      PMOS    9.9 / 3              1     PMOS bias diode
 M11      NMOS    4.5 / 1              9     second stage, drives the gate of M2
-M12      PMOS    26.4 / 2             4     second-stage load, 16 uA
-M13      PMOS    39.6 / 4             4     bleed, 12 uA into out
+M12      PMOS    39.6 / 3             4     second-stage load, 16 uA
+M13      PMOS    39.2 / 4             4     bleed, 11.7 uA into out
 R        rppd    0.5 / 15.48          4     load resistor, 32 kOhm nominal, four segments in series
 Rz       rppd    0.5 / 10             3     nulling resistor, three segments in series
 Cc       cmim    9.25 / 9.25                Miller capacitor, about 128 fF
 =======  ======  ===================  ====  ===================================================
 
-The options of the generator are amplifier = two_stage, bleed = on and cascode = off. The input pair is PMOS so that vref can sit at 0.3 V, the lowest value the plan allows, which leaves M2 the most drain-source voltage at ss_hot. Every NMOS bias mirror uses the 3.3 um by 2 um finger of M8, and every PMOS mirror the 6.6 um by 2 um finger of M10, because the kit model does not scale with finger width. The bleed keeps that W/L per finger at twice the length, which halves its output conductance. M15 holds the drain of M9 near the level of M8's, so the bleed tracks M1 over supply and corners. M16 is wider than M15, which puts M9's drain about 20 mV below VGS8 and shares the little headroom between M15 at ss_cold and M9 at ff_hot.
+The options of the generator are amplifier = two_stage, bleed = on and cascode = off. The input pair is PMOS so that vref can sit at 0.3 V, the lowest value the plan allows, which leaves M2 the most drain-source voltage at ss_hot. The NMOS bias mirrors M8 and M9 use one 2.75 um by 4 um finger, and the PMOS mirrors M10, M7 and M12 the 9.9 um by 3 um finger of M10, because the kit model does not scale with finger width. M1 breaks that rule: six 4 um fingers do not fit the 20 um cell, so it has four 4.1 um fingers at the W/L of six M8 fingers and carries 24.8 uA at tt, 3 % more than the ratio gives. The bleed uses 9.8 um fingers at L = 4 um, about the W/L of three M10 fingers at a longer channel, which halves its output conductance. M15 holds the drain of M9 near the level of M8's, so the bleed tracks M1 over supply and corners. M16 is wider than M15, which shares the little headroom between M15 at ss_cold and M9 at ff_hot. The channel lengths of the bias chain were set by the noise study (studies/noise, ``make study-noise``), whose fourth attempt is this point.
 
 Layout
 ------
 
-The cell is 19.24 um wide and 105.91 um tall (2038 um2). Rows are stacked in y: the R chain, the NMOS bias diodes and M9 with its cascode, the PMOS bias rows in one n-well, M2, M1, Cc and Rz, M11 with the pair's load, and the pair with its tail in a second n-well. The pair and its load are placed mirror-symmetric about the cell's axis. Nets that span rows run on vertical Metal3 trunks, and x, g2 and cz join neighbouring rows only. The bleed's four 4 um fingers set the width.
+The cell is 19.24 um wide and 119.06 um tall (2291 um2). Rows are stacked in y: the R chain, the NMOS bias diodes and M9 with its cascode, the PMOS bias rows in one n-well, M2, M1, Cc and Rz, M11 with the pair's load, and the pair with its tail in a second n-well. The pair and its load are placed mirror-symmetric about the cell's axis. Nets that span rows run on vertical Metal3 trunks, and x, g2 and cz join neighbouring rows only. The bleed's four 4 um fingers set the width, and the pair has no dummies yet.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/tia.toml`` on commit 2cfeb91 (extracted netlist, rc parasitics) and from ``signoff sim signoff/tia.toml BENCH --schematic`` on the same commit. Each is the worst over the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml (ff at 125 C and 1.08 V, ss with low resistance and capacitance, ff with high resistance and capacitance, each at -40 C and 125 C). The verdict of the run is SIGNOFF PASS.
+The figures below come from ``signoff run signoff/tia.toml`` on commit 2dd7b97 (extracted netlist, rc parasitics), where the design point last changed, and from ``signoff sim signoff/tia.toml op ac stb noise startup tran mc --schematic`` on commit 188f769, which has the same design point. Each is the worst over the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml (ff at 125 C and 1.08 V, ss with low resistance and capacitance, ff with high resistance and capacitance, each at -40 C and 125 C). The verdict of the run is SIGNOFF PASS.
 
 =====================  =============  ==============================  ==============================
 Row                    Limit          Schematic                       Extracted
 =====================  =============  ==============================  ==============================
-rin                    at most 100    82.7 Ohm at ss_hot              85.7 Ohm at ss_hot
-zt_flatness            -1 to 1        -0.036 dB at ff_high_rc_hot     -0.031 dB at ff_high_rc_hot
-phase_margin           at least 60    68.1 deg at ff_hot, 10 MOhm     64.4 deg at ff_hot, 10 MOhm
-supply_current         at most 60     56.6 uA at ff_hot               56.2 uA at ff_hot
+rin                    at most 100    84.1 Ohm at ss_hot              87.3 Ohm at ss_hot
+zt_flatness            -1 to 1        -0.041 dB at ff_high_rc_hot     -0.037 dB at ff_high_rc_hot
+phase_margin           at least 60    66.3 deg at ff_hot, 10 MOhm     62.5 deg at ff_hot, 10 MOhm
+supply_current         at most 60     56.8 uA at ff_cold              56.2 uA at ff_cold
 width                  at most 20                                     19.24 um
 startup                at least 1     1 at every corner               1 at every corner
-rin_mismatch           at most 100    87.3 Ohm at ss_hot              89.5 Ohm at ss_hot
-saturation_mismatch    at least 0     12.3 mV at ss_cold (M15)        12.6 mV at ss_cold
-zt_match               -3 to 3        -3.24 % at ss_cold (missed)     -2.79 % at ss_cold
-transimpedance         28.8 to 35.2   27.9 kOhm at ss_low_rc_cold     27.9 kOhm at ss_low_rc_cold
+rin_mismatch           at most 100    87.5 Ohm at ss_hot              92.2 Ohm at ss_hot
+saturation_mismatch    at least 0     5.0 mV at ss_cold (M15)         6.8 mV at ss_cold
+zt_match               -3 to 3        -2.82 % at ff_cold              -2.31 % at ff_cold
+transimpedance         28.8 to 35.2   28.06 to 35.28 kOhm             28.14 to 35.39 kOhm
                                       (stretch, missed)               (stretch, missed)
-noise                  at most 1.9    7.2 nA at tt (stretch, missed)  7.1 nA at tt (stretch, missed)
-large_signal           -1 to 1        -0.62 dB at ss_low_rc_hot       -0.70 dB at ss_low_rc_hot
+noise                  at most 1.9    5.84 nA at ss_low_rc_hot        5.83 nA at ss_low_rc_hot
+                                      (stretch, missed)               (stretch, missed)
+output_offset          none           21.7 mV at tt                   23.8 mV at tt
+large_signal           -1 to 1        -0.44 dB at ss_low_rc_hot       -0.49 dB at ss_low_rc_hot
 =====================  =============  ==============================  ==============================
 
-rin_mismatch, saturation_mismatch and zt_match are rows of the project's own configuration, run on 40 fixed-seed mismatch samples at each of the five sign-off corners. zt_match holds after extraction but misses by 0.24 % in one schematic sample at ss_cold, so it has no margin. The transimpedance row also reaches 35.35 kOhm at ff with high resistance at 125 C, above its 35.2 kOhm limit, because rppd spans more over the corners than the row allows.
+rin_mismatch, saturation_mismatch and zt_match are rows of the project's own configuration, run on 40 fixed-seed mismatch samples at each of the five sign-off corners. The transimpedance row is missed at both ends. Its lowest value is at ff_cold (28.14 kOhm after extraction), and at ss_hot it reaches 35.39 kOhm after extraction (35.28 kOhm on the schematic), above the 35.2 kOhm limit, because rppd spans more over the corners than the row allows. The output offset is the half-width of the 3 sigma band of the output level in 40 mismatch samples at tt: the band runs from 767.5 mV to 815.0 mV after extraction and from 758.0 mV to 801.3 mV on the schematic. On the schematic the least saturation margin belongs to the cascode M15 at ss_cold. Against the previous bias chain (the sign-off run of commit 2cfeb91), the quieter point lost 1.9 degrees of phase margin (64.4 degrees before), 2.7 Ohm of rin_mismatch (89.5 Ohm before) and 5.8 mV of saturation margin (12.6 mV before). The cause of the phase-margin loss was not studied.
 
 Three changes to the bias and the bleed were tried on the schematic netlist before the cascode on M9 and the longer bleed, and left out because each moved a device out of saturation at another corner:
 
@@ -83,7 +85,7 @@ Three changes to the bias and the bleed were tried on the schematic netlist befo
 - A cascode on M2, biased by a PMOS follower from vref. rin at ss_hot fell from 97 Ohm to 56 Ohm, but M2 kept only 16 mV to 32 mV of saturation margin at ss_hot and ss_cold. With 8 uA in R instead of 12 uA, to raise the output at ss, the bleed went into triode at ff_hot (-31 mV).
 - The bleed at L = 6 um with M9 uncascoded left Zt 5 % low at ff_cold. M9 then carried 22 % more than M8 at ff_cold, so R carried 9.5 uA and the bleed sat at its saturation edge whatever its length.
 
-The noise is dominated by the bias chain. M8, M9 and M10 are unfiltered, and M1 and M13 mirror them six and three times.
+The noise is dominated by the bias chain, whose devices are unfiltered. M1 copies the noise of M8 six times, and M13 copies that of M9 and M10 three times. The noise study (studies/noise, ``make study-noise``) breaks the input-referred noise down by device and source at tt. The hand-sized point before the study measured 7.18 nA on the schematic, of which M10 gave 3.70 nA, M8 3.56 nA, M9 3.38 nA, M1 2.90 nA and M13 1.84 nA, with flicker and thermal noise of the same size in every bias device. Longer and lower-gm/ID bias devices brought it to 5.82 nA on the schematic and 5.80 nA at tt after extraction. The thermal floor of the topology (R, the 100 kOhm source, and M1 and M13 at the lowest gm that keeps them saturated at ss_hot and ff_hot) is 2.12 nA by hand calculation and 2.49 nA in simulation, above the 1.9 nA stretch row, so the row is out of reach with 24 uA in M1 and the input node at 0.3 V.
 
 Continuous integration
 ----------------------
