@@ -1,0 +1,4 @@
+.PHONY: study-cascodes
+
+study-cascodes: $(VENV)
+	$(PYTHON) -m studies.cascodes.run
