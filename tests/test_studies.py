@@ -107,8 +107,8 @@ def test_sweeps_are_fixed():
 
 def test_variants_hold_their_added_devices():
     found = cascodes.variants()
-    assert "xm17 out pcas bleed vdd" in found["bleed_cascode"][0]
-    assert "xm15 pcas ibias ncas vss" in found["bleed_cascode"][0]
+    assert "xm17 out pcas bleed vdd" in found["bleed_cascode_rb5"][0]
+    assert "xm15 pcas ibias ncas vss" in found["bleed_cascode_rb5"][0]
     assert "xm2 d2 g2 in vss" in found["m2_cascode"][0]
     assert "xm15" not in found["bleed_long"][0] and "xm9 pbias ibias vss vss" in found["bleed_long"][0]
 

@@ -13,7 +13,7 @@ COMMAND = "make study-cascodes"
 # the unit PMOS finger of the bias mirrors (m10) and the segment of R
 PMOS_FINGER = "w=6.6u l=2u ng=1"
 SEGMENT = "w=0.5u l=15.48u"
-BIAS_SEGMENTS = 3
+BIAS_SEGMENTS = (1, 2, 3, 4, 5, 6)
 BLEED_FINGER_UM = 9.9
 CASCODE_LENGTH_UM = 1.0
 
@@ -59,16 +59,18 @@ def variants():
     data = runs.point_data()
     found["design"] = (*runs.cell_netlist(data, f"{COMMAND} (design)"), "the design point")
 
-    # cascode on the bleed, gate from a resistor under the pmos bias diode
-    data = bleed(runs.point_data(), 10.0, 4.0)
-    cell, bias = runs.cell_netlist(data, f"{COMMAND} (bleed_cascode)")
-    m13 = data["transistors"]["m13"]
-    chain = [f"xrb_{index} {top} {bottom} vss rppd {SEGMENT}" for index, (top, bottom) in
-             enumerate(zip(["pbias"] + [f"rb_{n}" for n in range(1, BIAS_SEGMENTS)],
-                           [f"rb_{n}" for n in range(1, BIAS_SEGMENTS)] + ["pcas"]))]
-    cell = edit(cell, changes=[("m13", ("bleed", "pbias", "vdd", "vdd")), ("m15", ("pcas", "ibias", "ncas", "vss"))],
-                added=[f"xm17 out pcas bleed vdd sg13_lv_pmos w={m13['w']:g}u l={CASCODE_LENGTH_UM:g}u ng={m13['ng']}", *chain])
-    found["bleed_cascode"] = (cell, bias, "bleed at 10 uA with cascode m17, gate at the foot of rb under m10")
+    # cascode on the bleed, gate from a resistor under the pmos bias diode, at several lengths of it
+    for segments in BIAS_SEGMENTS:
+        case = f"bleed_cascode_rb{segments}"
+        data = bleed(runs.point_data(), 10.0, 4.0)
+        cell, bias = runs.cell_netlist(data, f"{COMMAND} ({case})")
+        m13 = data["transistors"]["m13"]
+        nodes = ["pbias", *(f"rb_{index}" for index in range(1, segments)), "pcas"]
+        chain = [f"xrb_{index} {nodes[index]} {nodes[index + 1]} vss rppd {SEGMENT}" for index in range(segments)]
+        cascode = f"xm17 out pcas bleed vdd sg13_lv_pmos w={m13['w']:g}u l={CASCODE_LENGTH_UM:g}u ng={m13['ng']}"
+        cell = edit(cell, changes=[("m13", ("bleed", "pbias", "vdd", "vdd")), ("m15", ("pcas", "ibias", "ncas", "vss"))],
+                    added=[cascode, *chain])
+        found[case] = (cell, bias, f"bleed at 10 uA with cascode m17, gate at the foot of {segments} segments of rb under m10")
 
     # cascode on m2, gate from a pmos follower of vref
     for case, current in (("m2_cascode", 12.0), ("m2_cascode_8ua", 8.0)):
@@ -113,11 +115,41 @@ def corner_row(figures):
     }
 
 
-def table(rows):
+def least(results, device):
+    """(margin, corner) of the device's least saturation margin over the corners."""
+    found = [(figures["margin_mv"][device], corner) for corner, figures in results.items()
+             if device in figures["margin_mv"]]
+    if not found:
+        raise NipsizerError(f"no saturation margin of {device}")
+    return min(found)
+
+
+def overview(cases, results):
+    rows = []
+    for case in cases:
+        by_corner = results[case]
+        rin, rin_corner = runs.worst(by_corner, "rin_max_ohm", max)
+        error = max((abs(figures["zt_error_pct"]), figures["zt_error_pct"], corner) for corner, figures in by_corner.items())
+        pm = min((*runs.least_phase_margin(figures), corner) for corner, figures in by_corner.items())
+        row = {"rin_ss_hot_ohm": f"{by_corner['ss_hot']['rin_max_ohm']:.1f}",
+               "rin_ohm": f"{rin:.1f} {rin_corner}",
+               "zt_error_pct": f"{error[1]:+.2f} {error[2]}",
+               "pm_deg": f"{pm[0]:.1f} {pm[2]}",
+               "m9_to_m8": "{:.3f} {}".format(*max((figures["ids_a"]["m9"] / figures["ids_a"]["m8"], corner)
+                                                   for corner, figures in by_corner.items()))}
+        for device in DEVICES:
+            if any(device in figures["margin_mv"] for figures in by_corner.values()):
+                margin, corner = least(by_corner, device)
+                row[f"{device}_mv"] = f"{margin:+.1f} {corner}"
+        rows.append((case, row))
+    return rows
+
+
+def table(rows, first="corner"):
     keys = list(rows[0][1])
     for _, row in rows:
         keys += [key for key in row if key not in keys]
-    header = ["corner", *keys]
+    header = [first, *keys]
     body = [[corner, *(row.get(key, "-") for key in keys)] for corner, row in rows]
     widths = [max(len(str(line[index])) for line in [header, *body]) for index in range(len(header))]
     return "\n".join("  ".join(f"{str(value):>{width}}" for value, width in zip(line, widths)) for line in [header, *body])
@@ -132,12 +164,15 @@ def main(argv=None):
     runner = runs.Runner(root)
     results = runner.run({case: {"tia.spice": cell, "tia_bias.spice": bias} for case, (cell, bias, _) in cases.items()})
 
-    lines = [f"# {runs.stamp(COMMAND)}", ""]
-    for case, (_, _, about) in cases.items():
+    for case in cases:
         failed = runs.errors(results[case])
         if failed:
             corner, message = failed[0]
             raise NipsizerError(f"{case} at {corner}: {message}")
+
+    # zt error by its size, each margin at its least
+    lines = [f"# {runs.stamp(COMMAND)}", "", "worst over the ten corners", table(overview(cases, results), "case"), ""]
+    for case, (_, _, about) in cases.items():
         rows = [(corner, corner_row(figures)) for corner, figures in results[case].items()]
         lines += [f"{case}: {about}", table(rows), ""]
     RESULTS.write_text("\n".join(lines))

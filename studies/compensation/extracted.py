@@ -31,6 +31,7 @@ POINTS = {
     "cc9.75_rz12": (9.75, 12.0),
 }
 LINE = re.compile(r"^(ac|stb) (\S+)((?: \w+=\S+)*): (.*)$")
+FINISHED = "Not a sign-off. Extracted netlists"
 COLUMNS = ("point", "cc_um", "rz_segment_um", "rin_ohm", "rin_corner", "pm_deg", "pm_corner", "pm_rsrc", "meets")
 
 
@@ -97,7 +98,8 @@ def simulate(name, folder):
     done = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True, timeout=TIMEOUT_S)
     (folder / "signoff.log").write_text(done.stdout)
-    if done.returncode != 0:
+    # signoff sim exits with 1 when a row misses, which is a result here
+    if done.returncode not in (0, 1) or FINISHED not in done.stdout:
         raise NipsizerError(f"{name}: signoff sim exited with {done.returncode}:\n{done.stdout.rstrip()[-2000:]}")
     return parse(done.stdout)
 
