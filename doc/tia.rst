@@ -77,11 +77,11 @@ large_signal           -1 to 1        -0.62 dB at ss_low_rc_hot       -0.70 dB a
 
 rin_mismatch, saturation_mismatch and zt_match are rows of the project's own configuration, run on 40 fixed-seed mismatch samples at each of the five sign-off corners. zt_match holds after extraction but misses by 0.24 % in one schematic sample at ss_cold, so it has no margin. The transimpedance row also reaches 35.35 kOhm at ff with high resistance at 125 C, above its 35.2 kOhm limit, because rppd spans more over the corners than the row allows.
 
-Three changes to the bias and the bleed were tried on the schematic netlist before the cascode on M9 and the longer bleed, and left out because each moved a device out of saturation at another corner:
+Three changes to the bias and the bleed were tried and left out. The study in studies/cascodes (``make study-cascodes``) applies each to the design point and simulates the schematic netlist at the five corners and the five crossings. The figures below are taken from its results file. They replace the figures of the first attempts, which were made on the point before the cascode on M9 and the longer bleed and were not kept.
 
-- A cascode on the bleed, biased from a resistor in the PMOS bias branch, with 14 uA in R. M13 and its cascode went into triode at ff_hot and ff_cold (-26 mV and -2 mV of margin), and rin at ss_hot rose to 93 Ohm.
-- A cascode on M2, biased by a PMOS follower from vref. rin at ss_hot fell from 97 Ohm to 56 Ohm, but M2 kept only 16 mV to 32 mV of saturation margin at ss_hot and ss_cold. With 8 uA in R instead of 12 uA, to raise the output at ss, the bleed went into triode at ff_hot (-31 mV).
-- The bleed at L = 6 um with M9 uncascoded left Zt 5 % low at ff_cold. M9 then carried 22 % more than M8 at ff_cold, so R carried 9.5 uA and the bleed sat at its saturation edge whatever its length.
+- A cascode on the bleed, with its gate at the foot of a resistor under M10 and 14 uA in R. The resistor's drop is taken from M15's drain, so no length of it holds both devices in saturation. With one segment of R's size (about 8 kOhm) M13 has -89.1 mV of margin at ss_low_rc_hot and M15 has -14.0 mV at ss_cold. With six segments M13 is saturated but M15 has -148.8 mV at ss_cold. rin at ss_hot rises from 82.7 Ohm to between 89.2 Ohm and 91.8 Ohm.
+- A cascode on M2, with its gate driven by a PMOS follower of vref. rin at ss_hot falls from 82.7 Ohm to 46.3 Ohm, but M2 keeps only 30.3 mV and 32.2 mV of saturation margin at ss_hot and ss_cold, and the cascode and the follower's current source keep 10.6 mV and 5.5 mV at ss_hot. With 8 uA in R instead of 12 uA, to raise the output at ss, every device stays saturated, but the bleed carries 16 uA and Zt falls 10.7 % below R at ss_low_rc_hot.
+- The bleed at L = 6 um with M9 uncascoded leaves Zt 3.6 % low at ff_cold and 3.8 % low at ff_hot. M9 then carries 22 % more than M8 at ff_cold, so R carries 9.1 uA there.
 
 The noise is dominated by the bias chain. M8, M9 and M10 are unfiltered, and M1 and M13 mirror them six and three times.
 
