@@ -93,10 +93,15 @@ def test_a_point_without_a_crossing_does_not_meet():
     assert row["meets"] == "no" and row["problem"] == "tt: no figure"
 
 
-def test_negative_saturation_margin_does_not_meet():
-    results = {"tt": {**figures(80.0), "idd_ua": 50.0, "margin_mv": {"m2": 1.0, "m13": -0.01}}}
+@pytest.mark.parametrize("margins, idd, meets", [({"m2": 1.0, "m13": 0.0}, 60.0, "yes"),
+                                                 ({"m2": 1.0, "m13": -0.01}, 60.0, "no"),
+                                                 ({"m2": -0.01, "m13": 1.0}, 60.0, "no"),
+                                                 ({"m2": 1.0, "m13": 0.0}, 60.01, "no")])
+def test_saturation_margin_and_supply_current_at_their_limits(margins, idd, meets):
+    results = {"tt": {**figures(80.0), "idd_ua": idd - 1.0, "margin_mv": {"m2": 5.0, "m13": 5.0}},
+               "ff_hot": {**figures(80.0), "idd_ua": idd, "margin_mv": margins}}
     row = schematic.summary("sizes", "p00", {}, results)
-    assert (row["margin_mv"], row["margin_device"], row["meets"]) == (-0.01, "m13", "no")
+    assert (row["margin_mv"], row["idd_ua"], row["meets"]) == (min(margins.values()), idd, meets)
 
 
 def test_sweeps_are_fixed():

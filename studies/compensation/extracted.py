@@ -18,7 +18,8 @@ RESULTS = Path("studies/compensation/extracted.csv")
 COMMAND = "make study-compensation-extracted"
 TIMEOUT_S = 1800
 
-# cc side and rz segment length of each point, the committed one first
+# cc side and rz segment length of each point, the committed one first; the last two are the
+# points of the cc_rz sweep that meet both rows with the least rin on the schematic
 POINTS = {
     "committed": (9.25, 10.0),
     "cc8.75_rz8": (8.75, 8.0),
@@ -29,6 +30,8 @@ POINTS = {
     "cc9.75_rz8": (9.75, 8.0),
     "cc9.75_rz10": (9.75, 10.0),
     "cc9.75_rz12": (9.75, 12.0),
+    "cc8.5_rz9.55": (8.5, 9.55),
+    "cc8.95_rz10.8": (8.95, 10.8),
 }
 LINE = re.compile(r"^(ac|stb) (\S+)((?: \w+=\S+)*): (.*)$")
 FINISHED = "Not a sign-off. Extracted netlists"

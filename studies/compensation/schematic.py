@@ -17,6 +17,7 @@ GRID_UM = 0.05
 SWEEPS = {"sizes": (6, 32), "cc_rz": (7, 48)}
 RIN_MAX_OHM = 100.0
 PM_MIN_DEG = 60.0
+IDD_MAX_UA = 60.0
 COLUMNS = ("sweep", "point", "cc_um", "rz_segment_um", "pair_finger_um", "m2_finger_um", "m7_fingers",
            "m11_fingers", "m12_fingers", "rin_ohm", "rin_corner", "pm_deg", "pm_corner", "pm_rsrc",
            "margin_mv", "margin_device", "margin_corner", "idd_ua", "meets", "problem")
@@ -89,7 +90,7 @@ def summary(sweep, name, chosen, results):
                      for device, value in figures["margin_mv"].items())
         row["margin_mv"], row["margin_device"], row["margin_corner"] = margin
         row["idd_ua"], _ = runs.worst(results, "idd_ua", max)
-        meets = meets and row["margin_mv"] >= 0
+        meets = meets and row["margin_mv"] >= 0 and row["idd_ua"] <= IDD_MAX_UA
     row["meets"] = "yes" if meets else "no"
     return row
 
