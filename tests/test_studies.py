@@ -140,3 +140,15 @@ def test_extracted_lines_that_cannot_be_read_fail(text):
 
 def test_study_configuration_holds_the_signoff_corners():
     extracted.check_corners()
+
+
+@pytest.mark.parametrize("rin, pm, meets", [(100.0, 60.0, "yes"), (100.01, 60.0, "no"), (100.0, 59.99, "no")])
+def test_an_extracted_point_meets_at_the_limits(rin, pm, meets):
+    results = {"tt": figures(rin - 10.0), "ff_hot": figures(rin, (pm + 1.0, pm + 2.0, pm))}
+    row = extracted.summary("p", 9.25, 10.0, results, ["tt", "ff_hot"])
+    assert (row["rin_ohm"], row["rin_corner"], row["pm_deg"], row["pm_rsrc"], row["meets"]) == (rin, "ff_hot", pm, "10meg", meets)
+
+
+def test_an_extracted_point_without_a_corner_fails():
+    with pytest.raises(NipsizerError, match="no figures at ss_hot"):
+        extracted.summary("p", 9.25, 10.0, {"tt": figures(80.0)}, ["tt", "ss_hot"])

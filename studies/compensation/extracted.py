@@ -34,8 +34,10 @@ POINTS = {
     "cc8.95_rz10.8": (8.95, 10.8),
 }
 LINE = re.compile(r"^(ac|stb) (\S+)((?: \w+=\S+)*): (.*)$")
-FINISHED = "Not a sign-off. Extracted netlists"
-COLUMNS = ("point", "cc_um", "rz_segment_um", "rin_ohm", "rin_corner", "pm_deg", "pm_corner", "pm_rsrc", "meets")
+FINISHED = "Not a sign-off."
+SIDES = ("extracted", "schematic")
+COLUMNS = ("point", "cc_um", "rz_segment_um", "rin_ohm", "rin_corner", "pm_deg", "pm_corner", "pm_rsrc", "meets",
+           "schematic_rin_ohm", "schematic_pm_deg", "schematic_meets")
 
 
 def check_corners():
@@ -95,15 +97,17 @@ def parse(text):
     return found
 
 
-def simulate(name, folder):
+def simulate(name, folder, side):
     command = ["signoff", "sim", CONFIG, "ac", "stb", "-D", f"point={name}", "-j", str(runs.WORKERS),
-               "--samples", "0", "--out", str(folder / "signoff")]
+               "--samples", "0", "--out", str(folder / side)]
+    if side == "schematic":
+        command.append("--schematic")
     done = subprocess.run(command, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True, timeout=TIMEOUT_S)
-    (folder / "signoff.log").write_text(done.stdout)
+    (folder / f"{side}.log").write_text(done.stdout)
     # signoff sim exits with 1 when a row misses, which is a result here
     if done.returncode not in (0, 1) or FINISHED not in done.stdout:
-        raise NipsizerError(f"{name}: signoff sim exited with {done.returncode}:\n{done.stdout.rstrip()[-2000:]}")
+        raise NipsizerError(f"{name}, {side}: signoff sim exited with {done.returncode}:\n{done.stdout.rstrip()[-2000:]}")
     return parse(done.stdout)
 
 
@@ -129,8 +133,11 @@ def main(argv=None):
     rows = []
     for name, (cc_um, rz_um) in POINTS.items():
         folder = prepare(name, cc_um, rz_um)
-        rows.append(summary(name, cc_um, rz_um, simulate(name, folder), corners))
-        print(f"{name}: rin {rows[-1]['rin_ohm']:.1f} Ohm, pm {rows[-1]['pm_deg']:.1f} deg", file=sys.stderr)
+        row = summary(name, cc_um, rz_um, simulate(name, folder, "extracted"), corners)
+        drawn = summary(name, cc_um, rz_um, simulate(name, folder, "schematic"), corners)
+        row.update(schematic_rin_ohm=drawn["rin_ohm"], schematic_pm_deg=drawn["pm_deg"], schematic_meets=drawn["meets"])
+        rows.append(row)
+        print(f"{name}: rin {row['rin_ohm']:.1f} Ohm, pm {row['pm_deg']:.1f} deg", file=sys.stderr)
 
     with RESULTS.open("w", newline="") as handle:
         handle.write(f"# {runs.stamp(COMMAND)}\n")
