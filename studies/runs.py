@@ -1,8 +1,6 @@
-import copy
 import importlib.util
 import json
 import math
-import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +23,7 @@ def limits():
 
 
 def point_data(path=DESIGN):
-    return copy.deepcopy(json.loads(Path(path).read_text()))
+    return json.loads(Path(path).read_text())
 
 
 def cell_netlist(data, command):

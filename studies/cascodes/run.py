@@ -14,7 +14,7 @@ COMMAND = "make study-cascodes"
 PMOS_FINGER = "w=6.6u l=2u ng=1"
 SEGMENT = "w=0.5u l=15.48u"
 BIAS_SEGMENTS = (1, 2, 3, 4, 5, 6)
-BLEED_FINGER_UM = 9.9
+BLEED_W_OVER_L = 9.9
 CASCODE_LENGTH_UM = 1.0
 
 
@@ -45,7 +45,7 @@ def edit(text, changes=(), added=(), removed=()):
 
 def bleed(data, current_ua, length_um):
     """m13 sized for a current at the W/L of three m10 fingers per 12 uA, in four or more fingers."""
-    width = BLEED_FINGER_UM * 4 * current_ua / 12.0 * length_um / 4.0
+    width = BLEED_W_OVER_L * length_um * current_ua / 12.0
     fingers = max(4, math.ceil(width / kit.FINGER_MAX_UM))
     finger = round(width / fingers, 2)
     data["transistors"]["m13"].update(w=round(fingers * finger, 2), l=length_um, ng=fingers)
