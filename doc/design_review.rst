@@ -15,7 +15,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-1
      - Resistor corners without temperature: rhigh at ss and -40 C puts M2 in triode with 13 uA in R.
      - high
-     - R is rppd at 32 kOhm nominal with 12 uA of standing current, under the 14.8 uA bound. The hand model of the bound is not built yet.
+     - R is rppd at 32 kOhm nominal with 12.8 uA to 13.4 uA of standing current at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``), under the 14.8 uA bound. The hand model of the bound is not built yet.
      - op.sat_margin_mv at every corner and the saturation_mismatch row in signoff run. The hand-model test: not built yet (nipsizer:hand).
    * - DR-2
      - The thesis topology misses rin at ss_hot by about a factor of 2.
@@ -40,12 +40,12 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-6
      - The transimpedance and large-signal stretch rows were judged out of reach.
      - medium
-     - Both rows stay in the table and are measured. The transimpedance row is missed at ff_cold and, by 0.1 kOhm, at ss_hot, as the analysis says. The large-signal row is met by the hand-sized point (-0.70 dB at worst after extraction, at ss_low_rc_hot), because in the tran bench the 10 uA peak compresses the fundamental by less than 1 dB. The figure is from studies/large_signal (``make study-large_signal``).
+     - Both rows stay in the table and are measured. The transimpedance row is missed at ff_cold and, by 0.1 kOhm, at ss_hot, as the analysis says. The large-signal row is met (-0.49 dB at worst after extraction, at ss_low_rc_hot), because in the tran bench the 10 uA peak compresses the fundamental by less than 1 dB. The figure is from studies/large_signal (``make study-large_signal``).
      - signoff run's stretch notes, and nipsizer:stretch_transimpedance in signoff/pending.
    * - DR-7
      - The noise budget left out the mirror and flicker noise.
      - medium
-     - Not met by the hand-sized point: 7.0 nA to 7.2 nA against 1.9 nA, dominated by the unfiltered bias chain (M8, M9, M10) mirrored six times into M1 and three times into M13.
+     - Not met: 5.80 nA at tt after extraction against 1.9 nA, dominated by the unfiltered bias chain (M8, M9, M10) mirrored six times into M1 and three times into M13. The noise study (studies/noise, ``make study-noise``) brought it down from 7.18 nA on the schematic with a quieter bias chain and puts the thermal floor of the topology at 2.12 nA by hand and 2.49 nA simulated (RB-6).
      - The noise bench at every corner in signoff run, and nipsizer:stretch_noise in signoff/pending.
    * - DR-8
      - Equation 2.3 misses the pole when Cc is bootstrapped by an open source.
@@ -85,7 +85,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-15
      - The crossover window at ss_hot is too narrow for one stage or 12 uA in M2.
      - high
-     - Two-stage amplifier, a bleed of 12 uA beside 12 uA in R, so 24 uA in M2, and vref at 0.3 V. The cascode option was tried and left off (doc/tia.rst).
+     - Two-stage amplifier, a bleed of about 12 uA beside about 13 uA in R, so about 25 uA in M2, and vref at 0.3 V. The cascode option was tried and left off (studies/cascodes and doc/tia.rst).
      - rin and phase_margin rows in signoff run.
    * - R2-1
      - No check held the TIA under mismatch. Simulated on the schematic of an earlier point: 40 samples at each corner kept every transistor saturated (53.2 mV at worst, the bleed M13 at ff_hot, with diode-connected devices not counted) and rin at 83.7 Ohm or less, but Zt was 2.3 % to 8.1 % below R, and 3.3 % to 6.2 % below at nominal devices. The figures are from studies/mismatch_before_cascode (``make study-mismatch_before_cascode``).
@@ -113,7 +113,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - sat_margin.py skips diode-connected and dummy devices. The row keeps a minimum of 0 mV, as the second review's case asks for mismatch samples. The 50 mV of DR-3 is a search constraint and waits for the search.
      - tests/test_sat_margin.py and tests/test_bench_checks.py (against direct device probes).
    * - RV-3
-     - The phase margin falls below 60 degrees with a line capacitance above 0.39 pF (56.5 degrees at 0.5 pF, ff_hot, 10 MOhm, schematic). The figures are from studies/line_capacitance (``make study-line_capacitance``).
+     - The phase margin falls below 60 degrees with a line capacitance above 0.35 pF (54.8 degrees at 0.5 pF, ff_hot, 10 MOhm, schematic). The figures are from studies/line_capacitance (``make study-line_capacitance``) on the cell as now sized. The point that was reviewed held 60 degrees to 0.39 pF.
      - medium
      - No change. The specification gives the line as 0.2 pF with no tolerance, and the rows run there. A larger line needs a larger Cc at the cost of rin.
      - The phase_margin row at 0.2 pF in signoff run.
@@ -130,17 +130,17 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - RV-6
      - The output followed vdd at 1.12 V/V, 12 % more than R to vdd explains, from M9's supply-dependent current. No row covers supply rejection. The figure is from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 removed the excess: the output now moves 1.005 V/V with vdd at tt (op at 1.08 V and 1.32 V in studies/supply_and_reference, ``make study-supply_and_reference``). A supply-rejection figure is not in the specification and was not added.
+     - The cascode of RV-1 removed the excess: the output now moves 1.003 V/V with vdd at tt (op at 1.08 V and 1.32 V in studies/supply_and_reference, ``make study-supply_and_reference``). A supply-rejection figure is not in the specification and was not added.
      - Not covered.
    * - RV-7
      - Every branch scales with the ideal 4 uA reference, and 5 % more reference broke the 60 uA row (60.3 uA at ff_hot). The figures are from studies/supply_and_reference (``make study-supply_and_reference``).
      - low
-     - The cascode of RV-1 cut the supply current at ff_hot to 56.6 uA with the larger second stage, which leaves room for 6.1 % more reference (studies/supply_and_reference, ``make study-supply_and_reference``). The reference's tolerance is not in the specification.
+     - The cascode of RV-1 cut the supply current at ff_hot to 56.6 uA with the larger second stage. The cell as now sized draws 56.8 uA at ff_cold, which leaves room for 5.7 % more reference (studies/supply_and_reference, ``make study-supply_and_reference``). The reference's tolerance is not in the specification.
      - The supply_current row in signoff run.
    * - RV-8
      - The noise design does not follow DR-7 (M1 and M8 at 1:1, 32 um2 each).
      - low
-     - Not met. With the bleed, M1 carries 24 uA, and a 1:1 reference would take the supply current past 60 uA. A filter on the bias gates with a 5 us time constant, inside the 20 us startup window, needs about 50 pF behind 100 kOhm by hand calculation, some twenty times the cell's area in MIM.
+     - Not met. With the bleed, M1 carries about 25 uA, and a 1:1 reference would take the supply current past 60 uA. A filter on the bias gates with a 5 us time constant, inside the 20 us startup window, needs about 50 pF behind 100 kOhm by hand calculation, some twenty times the cell's area in MIM. The noise study instead lengthened the bias chain (RB-6).
      - nipsizer:stretch_noise in signoff/pending.
    * - RB-1
      - A failed write left cells/tia.spice cut at 1024 of 1390 bytes (``ulimit -f 1``), and an unwritable ``--bias`` left the netlist and its bias file out of step. Six bad inputs (missing output folder, output path that is a folder, unwritable ``--bias``, file-size limit, run folder under a file, a string ``at``) ended in tracebacks.
