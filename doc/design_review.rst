@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), and the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design. Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
+The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, and the findings of the review of the signed-off baseline (RB-1 to RB-7). Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,18 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - low
      - The line and load are parameters of the generated bias include, which a row's own ``at`` overrides. The mismatch rows are written by ``nipsizer mismatch-rows`` at the corners of the limits file (signoff/parts/tia_mismatch.toml). The layout script and its test read the width row of the limits file. benches/vgs.sp is written from the net table of the netlist writer. The layer table and the KLayout call are in nipsizer/kit.py, and ``nipsizer layout`` serves the Makefile and the tests. The ``signoff`` target depends on ``netlist`` and ``layout``.
      - tests/test_netlist.py and tests/test_spec.py (generated files equal to the committed ones), tests/test_extracted.py (every probe of the generated vgs bench against the device's own reading), and signoff run.
+   * - RB-5
+     - The cases of the second plan review, the cascode attempts and the choice of cc and rz ran from scripts under build/explore, which was never committed, so the figures that doc/tia.rst and this table quote named no run that could be repeated.
+     - medium
+     - Each figure now comes from a study in studies/ with a make target of its own (``make study-NAME``), a README and a results file that the study writes: noise, mismatch_before_cascode, nulling_resistor, supply_and_reference, line_capacitance, large_signal, cascodes and compensation. A study of an earlier point keeps that point, taken from git history, in its folder. Where a study gave another figure than the one quoted, the quoted figure now is the study's. The studies are not run in CI.
+     - The study tests in studies/test_studies.py, tests/test_studies.py and tests/test_noise_study.py, run by ``make test``, and each study's results file.
+   * - RB-6
+     - The noise row stood at 7.1 nA with no breakdown and no floor. At review on the schematic: M10 3.70 nA, M8 3.56 nA, M9 3.38 nA, M1 2.90 nA and M13 1.84 nA, 7.18 nA in all, and a thermal floor near 2.2 nA with 70 mV to 80 mV of saturation margin on M1 and M13.
+     - medium
+     - studies/noise breaks the noise down by device and by source (flicker apart from thermal) and records four attempts, each with every binding row at the five corners. The fourth (longer and lower-gm/ID NMOS and PMOS bias fingers) is the cell: 5.80 nA at tt after extraction with SIGNOFF PASS. The thermal floor of the topology is 2.12 nA by hand and 2.49 nA in simulation, so the 1.9 nA row stays unmet with its floor.
+     - The noise row in signoff run, ``make study-noise``, and nipsizer:stretch_noise in signoff/pending.
+   * - RB-7
+     - Two cells at 20 um pitch pass the kit's DRC only because the cell is 19.24 um wide. The n-well reaches both cell edges and NW.b asks for 0.62 um between wells, so any width from 19.38 um to 20 um meets the width row and fails when tiled.
+     - medium
+     - Not built yet. The two-channel tile tia_tile2 goes into signoff/tia.toml, so that signoff's DRC and LVS judge the abutment, and the layout script must then hold the width that tiles.
+     - Not built yet (nipsizer:tile2).
