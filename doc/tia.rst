@@ -14,12 +14,12 @@ Port       Direction  Function
 in         input      current input, source of M2 and drain of M1
 sense      input      inverting input of the regulation amplifier, tied to in at the tile level
 vref       input      reference level of the input node, 0.3 V in the design point
-out        output     voltage output, drain of M2, about vdd - 12 uA R
+out        output     voltage output, drain of M2, about vdd - 13 uA R
 ibias      input      bias reference current, 4 uA sunk into the cell; the pin sits two NMOS gate-source voltages above vss
 vdd, vss   supply     1.2 V supply and ground
 =========  =========  ============================================================
 
-sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist.
+sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. R carries 12.8 uA to 13.4 uA at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``).
 
 Circuit
 -------
@@ -79,11 +79,11 @@ large_signal           -1 to 1        -0.44 dB at ss_low_rc_hot       -0.49 dB a
 
 rin_mismatch, saturation_mismatch and zt_match are rows of the project's own configuration, run on 40 fixed-seed mismatch samples at each of the five sign-off corners. The transimpedance row is missed at both ends. Its lowest value is at ff_cold (28.14 kOhm after extraction), and at ss_hot it reaches 35.39 kOhm after extraction (35.28 kOhm on the schematic), above the 35.2 kOhm limit, because rppd spans more over the corners than the row allows. The output offset is the half-width of the 3 sigma band of the output level in 40 mismatch samples at tt: the band runs from 767.5 mV to 815.0 mV after extraction and from 758.0 mV to 801.3 mV on the schematic. On the schematic the least saturation margin belongs to the cascode M15 at ss_cold. Against the previous bias chain (the sign-off run of commit 2cfeb91), the quieter point lost 1.9 degrees of phase margin (64.4 degrees before), 2.7 Ohm of rin_mismatch (89.5 Ohm before) and 5.8 mV of saturation margin (12.6 mV before). The cause of the phase-margin loss was not studied.
 
-Three changes to the bias and the bleed were tried and left out. The study in studies/cascodes (``make study-cascodes``) applies each to the design point and simulates the schematic netlist at the five corners and the five crossings. The figures below are taken from its results file. They replace the figures of the first attempts, which were made on the point before the cascode on M9 and the longer bleed and were not kept.
+Three changes to the bias and the bleed were tried and left out. The study in studies/cascodes (``make study-cascodes``) applies each to the design point and simulates the schematic netlist at the five corners and the five crossings. The figures below are taken from its results file, run on the design point of commit 2dd7b97. They replace the figures of the first attempts, which were made on the point before the cascode on M9 and the longer bleed and were not kept.
 
-- A cascode on the bleed, with its gate at the foot of a resistor under M10 and 14 uA in R. The resistor's drop is taken from M15's drain, so no length of it holds both devices in saturation. With one segment of R's size (about 8 kOhm) M13 has -89.1 mV of margin at ss_low_rc_hot and M15 has -14.0 mV at ss_cold. With six segments M13 is saturated but M15 has -148.8 mV at ss_cold. rin at ss_hot rises from 82.7 Ohm to between 89.2 Ohm and 91.8 Ohm.
-- A cascode on M2, with its gate driven by a PMOS follower of vref. rin at ss_hot falls from 82.7 Ohm to 46.3 Ohm, but M2 keeps only 30.3 mV and 32.2 mV of saturation margin at ss_hot and ss_cold, and the cascode and the follower's current source keep 10.6 mV and 5.5 mV at ss_hot. With 8 uA in R instead of 12 uA, to raise the output at ss, every device stays saturated, but the bleed carries 16 uA and Zt falls 10.7 % below R at ss_low_rc_hot.
-- The bleed at L = 6 um with M9 uncascoded leaves Zt 3.6 % low at ff_cold and 3.8 % low at ff_hot. M9 then carries 22 % more than M8 at ff_cold, so R carries 9.1 uA there.
+- A cascode on the bleed, with its gate at the foot of a resistor under M10 and the bleed at 10 uA, so that R carries 14.8 uA to 16.6 uA. The resistor's drop is taken from M15's drain, so no length of it holds both devices in saturation. With one segment of R's size (about 8 kOhm) M13 has -89.0 mV of margin at ss_low_rc_hot and M15 has -22.7 mV at ss_cold. With six segments M13 is saturated but M15 has -157.7 mV at ss_cold. rin at ss_hot rises from 84.1 Ohm to between 90.7 Ohm and 94.0 Ohm.
+- A cascode on M2, with its gate driven by a PMOS follower of vref. rin at ss_hot falls from 84.1 Ohm to 46.2 Ohm, but the cascode M14 itself leaves saturation at ss_hot (-14.7 mV), M2 keeps only 25.2 mV and 23.2 mV of saturation margin at ss_hot and ss_cold, and the follower's current source keeps 6.1 mV at ss_hot. With the bleed at 16 uA, which leaves 8.8 uA to 9.5 uA in R instead of about 13 uA and raises the output at ss, every device stays saturated, but Zt falls 7.05 % below R at ss_low_rc_hot and more than 3 % below it at every corner.
+- The bleed at L = 6 um with M9 uncascoded keeps every device saturated (45.5 mV at least, M1 at ss_hot), and Zt falls at most 2.13 % below R (ff_cold). M9 then carries 11.6 % more than M8 at ff_cold, and R carries 11.6 uA there. rin at ss_hot falls to 79.0 Ohm. On the point before the noise study (commit 91ff3d6) the same study put Zt 3.77 % below R at ff_hot. The change was not adopted, because it removes the cascode on M9, which was added to make the bleed track M1 over supply and under mismatch (RV-1, RV-6), and the study runs nominal devices at each corner's supply only. It has not been run under mismatch or over the supply range.
 
 The noise is dominated by the bias chain, whose devices are unfiltered. M1 copies the noise of M8 six times, and M13 copies that of M9 and M10 three times. The noise study (studies/noise, ``make study-noise``) breaks the input-referred noise down by device and source at tt. The hand-sized point before the study measured 7.18 nA on the schematic, of which M10 gave 3.70 nA, M8 3.56 nA, M9 3.38 nA, M1 2.90 nA and M13 1.84 nA, with flicker and thermal noise of the same size in every bias device. Longer and lower-gm/ID bias devices brought it to 5.82 nA on the schematic and 5.80 nA at tt after extraction. The thermal floor of the topology (R, the 100 kOhm source, and M1 and M13 at the lowest gm that keeps them saturated at ss_hot and ff_hot) is 2.12 nA by hand calculation and 2.49 nA in simulation, above the 1.9 nA stretch row, so the row is out of reach with 24 uA in M1 and the input node at 0.3 V.
 

@@ -86,6 +86,8 @@ def reason(error):
 
 def bench_params(limits, bench, given):
     """Parameters of the spec rows that read the bench, overridden by NAME=VALUE pairs."""
+    from nipsizer import spec
+
     params = {}
     several = {}
     for row in limits.specs:
@@ -98,8 +100,8 @@ def bench_params(limits, bench, given):
                 params[name] = value
     for pair in given:
         name, equals, value = pair.partition("=")
-        if not equals or not name or not value:
-            raise NipsizerError(f"--param {pair}: expected NAME=VALUE")
+        if not equals or not spec.parameter(name, value):
+            raise NipsizerError(f"--param {pair}: expected NAME=VALUE, with one spice value without spaces or '='")
         params[name] = value
         several.pop(name, None)
     if several:

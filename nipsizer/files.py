@@ -1,6 +1,7 @@
 import contextlib
 import errno
 import os
+import shutil
 import tempfile
 from pathlib import Path
 
@@ -16,7 +17,8 @@ def write_bytes(path, data):
 
 def replace_together(contents):
     """Replace every file of {path: text or bytes} whole, or leave every one of them as it was."""
-    targets = [Path(path) for path in contents]
+    # a link stays a link, and its target file is replaced
+    targets = [Path(os.path.realpath(path)) for path in contents]
     for path in targets:
         if path.is_dir():
             raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
@@ -40,7 +42,11 @@ def replace_together(contents):
                 backups[path] = _temporary(path, ".old")
                 try:
                     os.unlink(backups[path])
-                    os.link(path, backups[path])
+                    try:
+                        os.link(path, backups[path])
+                    except OSError:
+                        # some filesystems have no hard links
+                        shutil.copy2(path, backups[path])
                 except OSError as error:
                     raise _naming(error, path) from error
 

@@ -8,6 +8,7 @@ from nipsizer import NipsizerError
 from studies import common
 from studies.large_signal import run as large_signal
 from studies.mismatch_before_cascode import run as mismatch
+from studies.output_load import run as output_load
 from studies.supply_and_reference import run as supply
 
 STUDIES = common.ROOT / "studies"
@@ -206,3 +207,35 @@ def test_branches_deck_without_bleed(tmp_path):
     netlists["tia.spice"] = "\n".join(line for line in netlists["tia.spice"].splitlines() if not line.startswith("xm13 "))
     with pytest.raises(NipsizerError):
         branches(tmp_path, netlists, "tt")
+
+
+def load_values(corners, margins):
+    """phase_margin values as signoff's values.csv gives them, from {(load, corner, source): value}."""
+    return [("phase_margin", f"{corner} cin=0.2p cload={load} rsrc={source}", margins.get((load, corner, source), 70.0))
+            for load in ("0.0", "2.5e-14", "5e-14", "7.5e-14", "1e-13") for corner in corners
+            for source in output_load.SOURCES]
+
+
+@pytest.mark.parametrize("order", ["least first", "least last"])
+def test_output_load_least_margin(order):
+    corners = ["tt", "ff_hot"] if order == "least first" else ["ff_hot", "tt"]
+    values = load_values(corners, {("0.0", "ff_hot", "10meg"): 58.5, ("0.0", "tt", "1k"): 59.9})
+    least = output_load.margins_by_load(values, corners)
+    assert least["0"] == (58.5, "ff_hot", "10meg")
+    assert least["0.1p"][0] == 70.0
+
+
+def test_output_load_missing_point_fails():
+    values = [row for row in load_values(["tt"], {}) if row[1] != "tt cin=0.2p cload=5e-14 rsrc=100k"]
+    with pytest.raises(NipsizerError, match="no phase margin at cload=0.05p, tt rsrc=100k"):
+        output_load.margins_by_load(values, ["tt"])
+
+
+def test_output_load_garbled_conditions_fail():
+    values = load_values(["tt"], {}) + [("phase_margin", "tt cin=0.2p rsrc=1k", 65.0)]
+    with pytest.raises(NipsizerError, match="cannot read the conditions"):
+        output_load.margins_by_load(values, ["tt"])
+
+
+def test_output_load_units():
+    assert [output_load.to_pf(text) for text in ("0", "0.05p", "50f", "1e-13")] == pytest.approx([0, 0.05, 0.05, 0.1])

@@ -22,7 +22,7 @@ def test_param_overrides_the_deck_default(tmp_path):
     assert flatness(tmp_path, "1p") != flatness(tmp_path, "0.2p")
 
 
-@pytest.mark.parametrize("pair", ["cin", "=0.2p", "cin="])
+@pytest.mark.parametrize("pair", ["cin", "=0.2p", "cin=", "cload=rsrc=10meg", "cin=0.2p 1p", "1cin=0.2p"])
 def test_param_without_equals_fails(pair, tmp_path):
     command = [sys.executable, "-m", "nipsizer", "sim", "ac", "--corner", "tt", "--param", pair,
                "--folder", str(tmp_path / "run")]
@@ -30,5 +30,13 @@ def test_param_without_equals_fails(pair, tmp_path):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode == 2
     assert done.stdout == ""
-    assert done.stderr.splitlines() == [f"nipsizer: --param {pair}: expected NAME=VALUE"]
+    assert done.stderr.splitlines() == [f"nipsizer: --param {pair}: expected NAME=VALUE, "
+                                        "with one spice value without spaces or '='"]
     assert not (tmp_path / "run").exists()
+
+
+def test_param_value_just_inside_is_taken():
+    from nipsizer import cli, spec
+
+    limits = spec.load(ROOT / "signoff/tia.limits.toml")
+    assert cli.bench_params(limits, "stb", ["rsrc=10meg", "cload=0"]) == {"cin": "0.2p", "rsrc": "10meg", "cload": "0"}

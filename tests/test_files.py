@@ -105,3 +105,48 @@ def test_bytes_are_written_as_given(tmp_path):
     files.write_bytes(target, b"\x00\x06\x00\x02\x02\x58\r\n")
     assert target.read_bytes() == b"\x00\x06\x00\x02\x02\x58\r\n"
     assert listing(tmp_path) == ["cell.gds"]
+
+
+def test_link_stays_a_link(tmp_path):
+    real = tmp_path / "real.txt"
+    real.write_text("old\n")
+    link = tmp_path / "link.txt"
+    link.symlink_to(real)
+    files.write_text(link, "new\n")
+    assert link.is_symlink()
+    assert real.read_text() == "new\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["link.txt", "real.txt"]
+
+
+def test_backup_without_hard_links(tmp_path, monkeypatch):
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text("old a\n")
+    rename = os.replace
+
+    def no_link(source, target):
+        raise PermissionError(1, "Operation not permitted", str(source))
+
+    def failing(source, target):
+        if os.fspath(target) == str(second):
+            raise OSError(5, "Input/output error")
+        rename(source, target)
+
+    monkeypatch.setattr(files.os, "link", no_link)
+    monkeypatch.setattr(files.os, "replace", failing)
+    with pytest.raises(OSError):
+        files.replace_together({first: "new a\n", second: "new b\n"})
+    assert first.read_text() == "old a\n"
+    assert listing(tmp_path) == ["a.spice"]
+
+
+def test_two_files_without_hard_links(tmp_path, monkeypatch):
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text("old a\n")
+
+    def no_link(source, target):
+        raise PermissionError(1, "Operation not permitted", str(source))
+
+    monkeypatch.setattr(files.os, "link", no_link)
+    files.replace_together({first: "new a\n", second: "new b\n"})
+    assert (first.read_text(), second.read_text()) == ("new a\n", "new b\n")
+    assert listing(tmp_path) == ["a.spice", "b.spice"]

@@ -156,3 +156,14 @@ def test_layout_replaces_the_old_one(tmp_path):
     layout.read(str(output))
     assert layout.top_cell().name == "tia"
     assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]
+
+
+def test_layout_verb_takes_paths_from_the_callers_folder(tmp_path, monkeypatch):
+    from nipsizer import cli
+
+    shutil.copy(POINT, tmp_path / "point.json")
+    shutil.copy(ROOT / "signoff/tia.limits.toml", tmp_path / "tia.limits.toml")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["layout", "point.json", "-o", "out/tia.gds", "--limits", "tia.limits.toml"]) == 0
+    assert (tmp_path / "out/tia.gds").is_file()
+    assert not (ROOT / "out").exists()

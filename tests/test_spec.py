@@ -130,6 +130,11 @@ def test_just_inside_passes(tmp_path, old, new):
     (RIN_AT, 'at = {cin = ["0.2p", ["1p"]]}', "spec rin: at.cin must be"),
     (RIN_AT, "at = {cin = {value = 1}}", "spec rin: at.cin must be"),
     (RIN_AT, "at = {cin = nan}", "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {cin = ""}', "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {cin = " "}', "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {cin = "0.2p 1p"}', "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {cin = "rsrc=1k"}', "spec rin: at.cin must be"),
+    (RIN_AT, 'at = {"1cin" = "0.2p"}', "spec rin: at.1cin must be"),
     (RIN_NAME, RIN_NAME + 'corners = ["tt", "tt_hot"]\n', "spec rin: corners names tt_hot, which is not a corner"),
     (RIN_NAME, RIN_NAME + 'corners = "tt"\n', "spec rin: corners must be a list of corner names"),
     (RIN_NAME, RIN_NAME + "corners = []\n", "spec rin: corners must be a list of corner names"),
@@ -152,3 +157,20 @@ def test_missing_included_file_fails(tmp_path):
     path.write_text(f'include = "{tmp_path / "missing.limits.toml"}"\n')
     with pytest.raises(NipsizerError, match="missing.limits.toml: no such limits file"):
         spec.load(path)
+
+
+def test_rin_mismatch_takes_the_rin_row(tmp_path):
+    text = LIMITS.read_text().replace('max = 100\nunit = "Ohm"', 'max = 80\nunit = "Ohm"', 1)
+    text = text.replace(RIN_AT, 'at = {cin = "0.3p"}', 1)
+    (tmp_path / "other.limits.toml").write_text(text)
+    rows = tomllib.loads(spec.mismatch_rows(spec.load(tmp_path / "other.limits.toml"), "test"))["spec"]
+    rin = next(row for row in rows if row["name"] == "rin_mismatch")
+    assert (rin["figure"], rin["max"], rin["unit"], rin["at"]) == ("ac.rin_max_ohm", 80, "Ohm", {"cin": "0.3p"})
+    assert "min" not in rin
+
+
+def test_mismatch_rows_without_a_rin_row_fail(tmp_path):
+    text = LIMITS.read_text().replace('name = "rin"\n', 'name = "rin_other"\n', 1)
+    (tmp_path / "other.limits.toml").write_text(text)
+    with pytest.raises(NipsizerError, match="no single row rin for rin_mismatch"):
+        spec.mismatch_rows(spec.load(tmp_path / "other.limits.toml"), "test")

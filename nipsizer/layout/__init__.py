@@ -4,12 +4,14 @@ from nipsizer import NipsizerError, kit
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "nipsizer/layout/tia.py"
-LIMITS = "signoff/tia.limits.toml"
+LIMITS = ROOT / "signoff/tia.limits.toml"
 
 
 def draw(design, output, limits=LIMITS):
     """Run the layout script on a design point; the finished process, for its output and exit code."""
-    return kit.klayout(SCRIPT, {"design": design, "output": output, "limits": limits}, ROOT)
+    # klayout runs in the repository, so the caller's relative paths are made absolute first
+    paths = {"design": design, "output": output, "limits": limits}
+    return kit.klayout(SCRIPT, {name: Path(path).resolve() for name, path in paths.items()}, ROOT)
 
 
 def main(design, output, limits=LIMITS):

@@ -18,8 +18,9 @@ RESULTS = Path("studies/compensation/extracted.csv")
 COMMAND = "make study-compensation-extracted"
 TIMEOUT_S = 1800
 
-# cc side and rz segment length of each point, the committed one first; the last two are the
-# points of the cc_rz sweep that meet both rows with the least rin on the schematic
+# cc side and rz segment length of each point, the committed one first; the last two were the
+# points of the cc_rz sweep that met both rows with the least rin on the schematic of the point
+# before the noise study (commit 91ff3d6)
 POINTS = {
     "committed": (9.25, 10.0),
     "cc8.75_rz8": (8.75, 8.0),
