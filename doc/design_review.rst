@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, and the findings of the review of the signed-off baseline (RB-1 to RB-7). Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
+The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), and those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7). Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,38 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - medium
      - Not built yet. The two-channel tile tia_tile2 goes into signoff/tia.toml, so that signoff's DRC and LVS judge the abutment, and the layout script must then hold the width that tiles.
      - Not built yet (nipsizer:tile2).
+   * - RC-1
+     - The phase_margin row names no output load, and the benches load out with 0.1 pF. With a lighter load the extracted phase margin falls below 60 degrees at ff_hot with the 10 MOhm source: 58.28 degrees with no load, and 60 degrees is reached at 29 fF (studies/output_load, ``make study-output_load``).
+     - medium
+     - No change to the cell. The port table of doc/tia.rst states that out must be loaded with at least 30 fF. A larger Cc would hold the margin at the cost of rin, which has 12.7 Ohm left in the mismatch row at ss_hot.
+     - nipsizer:light_load in signoff/pending, and studies/output_load.
+   * - RC-2
+     - No row runs the phase margin under mismatch. At ff_hot with the 10 MOhm source, 40 samples on the extracted netlist spread from 61.6 to 63.8 degrees (studies/review_margins, ``make study-review_margins``).
+     - low
+     - No change. The nominal margin is 62.5 degrees, and a mismatch row for stb is not in the specification.
+     - Not covered.
+   * - RC-3
+     - The saturation margin at ss and 1.08 V is least near -15 C, not at the -40 C of ss_cold. On the extracted netlist it is 9.35 mV at -15 C against 9.89 mV at -40 C at nominal devices, and 6.30 mV against 6.80 mV in 40 mismatch samples (studies/review_margins, ``make study-review_margins``).
+     - low
+     - ss_cool (ss, 1.08 V, -15 C, high resistance and capacitance) is a crossing in signoff/parts/tia_crossings.toml, so every bench runs there at nominal devices. The mismatch rows run at the five sign-off corners only.
+     - signoff run (op.sat_margin_mv and every binding row at ss_cool).
+   * - RC-4
+     - The mismatch rows see little more than 2 sigma with 40 samples. Over 300 samples at ss_cold on the schematic, the least saturation margin was 3.83 mV against 10.45 mV at nominal devices, with a standard deviation of 2.67 mV, and the supply current over 40 samples reached 58.29 uA at ff_cold, which leaves less room for more reference current than the 5.7 % of RV-7 at nominal devices (studies/review_margins, ``make study-review_margins``).
+     - low
+     - No change. The rows keep 40 samples. Every sample meets every row, and the specification gives no yield.
+     - Not covered beyond the 40-sample rows.
+   * - RC-5
+     - ``nipsizer sim --param cload=rsrc=10meg`` ran and printed a phase margin with cload taken as rsrc, and the limits reader took empty strings and strings with spaces or '=' in a row's ``at``.
+     - low
+     - A bench parameter must be a name and one SPICE value without spaces or '=', both on the command line and in ``at``.
+     - tests/test_cli_sim.py (test_param_without_equals_fails) and tests/test_spec.py (test_just_outside_fails).
+   * - RC-6
+     - The generated rin_mismatch row carried its own copy of rin's 100 Ohm and had lost rin's ``at``, so it could drift from the rin row.
+     - low
+     - rin_mismatch takes its figure, bound, unit and ``at`` from the rin row of the limits file.
+     - tests/test_spec.py (test_rin_mismatch_takes_the_rin_row, and a limits file without a rin row fails).
+   * - RC-7
+     - ``nipsizer layout`` read relative paths from the repository root rather than the caller's folder, and the atomic write replaced a symbolic link with a plain file and needed hard links for its backups.
+     - low
+     - The layout verb makes its paths absolute before it calls KLayout. The atomic write replaces the link's target and keeps a copy where hard links are refused.
+     - tests/test_layout.py (test_layout_verb_takes_paths_from_the_callers_folder) and tests/test_files.py.

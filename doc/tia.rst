@@ -21,6 +21,8 @@ vdd, vss   supply     1.2 V supply and ground
 
 sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. R carries 12.8 uA to 13.4 uA at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``).
 
+out must be loaded with at least 30 fF. The benches load it with 0.1 pF for the mixer input and its wiring, and with a lighter load the phase margin falls below 60 degrees at ff_hot with an open source (58.28 degrees with no load, in studies/output_load, ``make study-output_load``).
+
 Circuit
 -------
 
@@ -55,7 +57,7 @@ The cell is 19.24 um wide and 119.06 um tall (2291 um2). Rows are stacked in y: 
 Results
 -------
 
-The figures below come from ``signoff run signoff/tia.toml`` on commit 2dd7b97 (extracted netlist, rc parasitics), where the design point last changed, and from ``signoff sim signoff/tia.toml op ac stb noise startup tran mc --schematic`` on commit 188f769, which has the same design point. Each is the worst over the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml (ff at 125 C and 1.08 V, ss with low resistance and capacitance, ff with high resistance and capacitance, each at -40 C and 125 C). The verdict of the run is SIGNOFF PASS.
+The figures below come from ``signoff run signoff/tia.toml`` on commit 538abe7 (extracted netlist, rc parasitics), whose design point last changed at commit 2dd7b97, and from ``signoff sim signoff/tia.toml op ac stb noise startup tran mc --schematic`` on commit 188f769, which has the same design point. Each is the worst over the five corners of signoff/tia.limits.toml and the crossings of signoff/parts/tia_crossings.toml: ff at 125 C and 1.08 V, ss with low resistance and capacitance, ff with high resistance and capacitance, each at -40 C and 125 C, and, in the sign-off run only, ss at -15 C (ss_cool), which was added after the schematic run and sets no worst figure. The verdict of the run is SIGNOFF PASS.
 
 =====================  =============  ==============================  ==============================
 Row                    Limit          Schematic                       Extracted

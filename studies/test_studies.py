@@ -239,3 +239,27 @@ def test_output_load_garbled_conditions_fail():
 
 def test_output_load_units():
     assert [output_load.to_pf(text) for text in ("0", "0.05p", "50f", "1e-13")] == pytest.approx([0, 0.05, 0.05, 0.1])
+
+
+@pytest.mark.parametrize("line, figure", [
+    ("row phase_margin_mismatch, met: 61.59 deg (at least 60) at ff_hot sample 3", True),
+    ("currents tt: ir_ua=13.1, ratio_m1=1.03", True),
+    ("startup_late ss_cold bias_delay=5u: out_error_mv=1.2e-06, settled=1", True),
+    ("Not a sign-off. Schematic of tia; runs in build/x", False),
+    ("signoff: error in the deck", False),
+])
+def test_review_margins_figure_lines(line, figure):
+    from studies.review_margins import run as review_margins
+
+    assert bool(review_margins.FIGURE.match(line)) == figure
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("row drop_current, not measured: 11 of 11 runs gave no value: at tt", True),
+    ("currents tt: the post of bench currents exited with 1: ModuleNotFoundError", True),
+    ("row drop_current, met on the schematic: 13.45 uA (at most 14.8) at ss_low_rc_cold", False),
+])
+def test_review_margins_failed_lines(line, failed):
+    from studies.review_margins import run as review_margins
+
+    assert bool(review_margins.FAILED.search(line)) == failed
