@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
@@ -201,3 +202,12 @@ def write_results(name, tables, lines=()):
         text += ["", *lines]
     path.write_text("\n".join(text) + "\n")
     print(path.read_text(), end="")
+
+
+def run(name, main):
+    """Run a study's main, with a refused input or a failed run as one line and exit 1."""
+    try:
+        main()
+    except NipsizerError as error:
+        print(f"study-{name}: {error}", file=sys.stderr)
+        sys.exit(1)

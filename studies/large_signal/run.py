@@ -1,5 +1,4 @@
 import subprocess
-import sys
 
 from nipsizer import NipsizerError
 from studies import common
@@ -42,8 +41,4 @@ def judge(found, corners):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)

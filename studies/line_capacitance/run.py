@@ -1,6 +1,4 @@
-import sys
 
-from nipsizer import NipsizerError
 from studies import common
 
 NAME = "line_capacitance"
@@ -41,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)

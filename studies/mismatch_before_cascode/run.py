@@ -1,5 +1,4 @@
 import os
-import sys
 
 from nipsizer import NipsizerError
 from studies import common
@@ -65,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)

@@ -1,6 +1,5 @@
 import re
 import subprocess
-import sys
 
 from nipsizer import NipsizerError
 from studies import common
@@ -66,8 +65,4 @@ def margins_by_load(values, corners):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)

@@ -1,7 +1,6 @@
 import re
 import shlex
 import subprocess
-import sys
 
 from nipsizer import NipsizerError
 from studies import common
@@ -49,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)

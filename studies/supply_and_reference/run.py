@@ -1,6 +1,5 @@
 import copy
 import json
-import sys
 from dataclasses import replace
 
 from nipsizer import NipsizerError, design
@@ -105,8 +104,4 @@ def room_text(rooms):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except NipsizerError as error:
-        print(f"study-{NAME}: {error}", file=sys.stderr)
-        sys.exit(1)
+    common.run(NAME, main)
