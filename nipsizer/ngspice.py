@@ -45,7 +45,8 @@ def run(deck_text, folder, timeout=TIMEOUT_S):
 
     files.write_text(folder / LOG, done.stdout)
     if done.returncode != 0:
-        raise NipsizerError(f"{folder / DECK}: ngspice exited with {done.returncode}{_first_error(done.stdout)}")
+        raise NipsizerError(f"{folder / DECK}: ngspice exited with {done.returncode}{_first_error(done.stdout)} "
+                            f"(log {folder / LOG})")
     return done.stdout
 
 

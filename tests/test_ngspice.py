@@ -52,8 +52,9 @@ def test_divider_run(tmp_path):
 
 @needs_ngspice
 def test_nonzero_exit_fails(tmp_path):
-    with pytest.raises(NipsizerError, match="exited with"):
+    with pytest.raises(NipsizerError, match=r"exited with .*\(log .*unknown/run\.log\)"):
         ngspice.run((CASES / "unknown_subckt.sp").read_text(), tmp_path / "unknown")
+    assert (tmp_path / "unknown/run.log").is_file()
 
 
 @needs_ngspice
