@@ -92,18 +92,18 @@ The noise is dominated by the bias chain, whose devices are unfiltered. M1 copie
 Continuous integration
 ----------------------
 
-.ci/run prints the time of each step. A clean clone of commit 4b9c1a0, run with an empty HOME and held to two cores (``taskset -c 0,1``), took the times below and passed.
+.ci/run prints the time of each step. A clean clone of commit b9c8ea5, run with an empty HOME and held to two cores (``taskset -c 0,1``), took the times below and passed.
 
 =====================  ========
 Step                   Seconds
 =====================  ========
 tools and packages     0.2
-venv from PyPI         30.6
-tests                  12.9
-netlist                0.1
-layout                 2.6
-signoff run, TIA       337.0
-vgs-check              3.0
+venv from PyPI         36.2
+tests                  43.1
+netlist                0.3
+layout                 4.0
+signoff run, TIA       426.2
+vgs-check              4.9
 =====================  ========
 
-The whole run took about six and a half minutes, against the 60 minute budget. The sign-off run takes about two minutes on eight cores.
+The whole run took under nine minutes, against the 60 minute budget. The tests run the committed benches on stand-in cells and the study tests, and the sign-off run has one more crossing (ss_cool) than before. The studies in studies/ are not run in CI.
