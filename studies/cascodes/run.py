@@ -1,6 +1,5 @@
 import argparse
 import math
-import sys
 from pathlib import Path
 
 from nipsizer import NipsizerError, kit
@@ -180,8 +179,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NipsizerError as error:
-        print(f"study: {error}", file=sys.stderr)
-        sys.exit(2)
+    runs.run(main)

@@ -1,5 +1,4 @@
 import argparse
-import csv
 import json
 import math
 import os
@@ -140,18 +139,9 @@ def main(argv=None):
         rows.append(row)
         print(f"{name}: rin {row['rin_ohm']:.1f} Ohm, pm {row['pm_deg']:.1f} deg", file=sys.stderr)
 
-    with RESULTS.open("w", newline="") as handle:
-        handle.write(f"# {runs.stamp(COMMAND)}\n")
-        writer = csv.DictWriter(handle, COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value) for key, value in row.items()})
+    runs.write_csv(RESULTS, COMMAND, COLUMNS, rows)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NipsizerError as error:
-        print(f"study: {error}", file=sys.stderr)
-        sys.exit(2)
+    runs.run(main)

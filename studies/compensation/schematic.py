@@ -1,11 +1,8 @@
 import argparse
-import csv
-import sys
 from pathlib import Path
 
 import numpy
 
-from nipsizer import NipsizerError
 from studies import runs
 
 ROOT = Path("build/studies/compensation/schematic")
@@ -111,18 +108,9 @@ def main(argv=None):
     results = runner.run(cases)
     rows = [summary(sweep, name, points[name], results[name]) for name in points]
 
-    with (FOLDER / f"schematic_{sweep}.csv").open("w", newline="") as handle:
-        handle.write(f"# {runs.stamp(f'{command}, in {TARGET}')}\n")
-        writer = csv.DictWriter(handle, COLUMNS, extrasaction="raise")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.4g}" if isinstance(value, float) else value) for key, value in row.items()})
+    runs.write_csv(FOLDER / f"schematic_{sweep}.csv", f"{command}, in {TARGET}", COLUMNS, rows)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except NipsizerError as error:
-        print(f"study: {error}", file=sys.stderr)
-        sys.exit(2)
+    runs.run(main)
