@@ -39,6 +39,14 @@ def main(argv=None):
     vgs.add_argument("--design", default="designs/tia_hand.json")
     vgs.add_argument("--folder", default="build/sim/vgs", help="parent of the schematic and extracted run folders")
 
+    hand = commands.add_parser("hand", help="predict a design point with the thesis equations and set ngspice beside it")
+    hand.add_argument("design")
+    hand.add_argument("--tables", default="build/tables", help="folder of the gm/ID and resistor tables")
+    hand.add_argument("--limits", default="signoff/tia.limits.toml")
+    hand.add_argument("--corner", default="tt")
+    hand.add_argument("--folder", default="build/sim/hand", help="parent of the run folders")
+    hand.add_argument("-o", "--output", help="also write the table here")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -61,6 +69,8 @@ def main(argv=None):
         elif args.command == "sim":
             for name, value in simulate(args).items():
                 print(f"{args.bench}.{name} = {value:.6g}")
+        elif args.command == "hand":
+            return hand_check(args)
         elif args.command == "vgs-check":
             from nipsizer import extracted
             extracted.check(args.config, args.design, args.folder)
@@ -71,6 +81,25 @@ def main(argv=None):
         if error.filename is None:
             raise
         return refuse(NipsizerError(f"{error.filename}: {reason(error)}"))
+    return 0
+
+
+def hand_check(args):
+    from nipsizer import files, hand
+
+    prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, args.corner)
+    lines = [f"hand prediction of {args.design} at {args.corner}", "", hand.table(found), "",
+             "standing current through r against the bound of DR-1 (out 0.1 V above in)",
+             *(f"{name:<16} {value * 1e6:12.4g} uA" for name, value in prediction.bounds.items())]
+    text = "\n".join(lines) + "\n"
+    print(text, end="")
+    if args.output:
+        files.write_text(args.output, text)
+    outside = [row.name for row in found if not row.inside]
+    if outside:
+        print(f"nipsizer: {len(outside)} of {len(found)} figures lie outside their band: {', '.join(outside)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 
