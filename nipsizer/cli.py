@@ -39,6 +39,31 @@ def main(argv=None):
     vgs.add_argument("--design", default="designs/tia_hand.json")
     vgs.add_argument("--folder", default="build/sim/vgs", help="parent of the schematic and extracted run folders")
 
+    tables = commands.add_parser("tables", help="sweep the kit's transistors and resistors into gm/ID tables")
+    tables.add_argument("--limits", default="signoff/tia.limits.toml", help="the corners are read from here")
+    tables.add_argument("--corners", help="comma list of corners of the limits file (default every one)")
+    tables.add_argument("--l", help="comma list of lengths in um")
+    tables.add_argument("--wf", help="comma list of finger widths in um")
+    tables.add_argument("--vgs-step", type=float, default=0.01, help="VGS step in V (default 0.01)")
+    tables.add_argument("--vds-step", type=float, default=0.05, help="VDS step in V (default 0.05)")
+    tables.add_argument("--jobs", type=int, help="decks run at a time (default the number of cores)")
+    tables.add_argument("-o", "--output", default="build/tables")
+    tables.add_argument("--runs", help="parent of the run folders (default OUTPUT/run)")
+
+    lookup = commands.add_parser("lookup", help="read one quantity of a transistor from the gm/ID tables")
+    lookup.add_argument("device", help="nmos or pmos")
+    lookup.add_argument("quantity", help="vgs or a stored array, such as gm_gds")
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--l", type=float, required=True, help="length in um")
+    lookup.add_argument("--wf", type=float, required=True, help="finger width in um")
+    lookup.add_argument("--vds", type=float, required=True, help="drain-source voltage in V, a magnitude for pmos")
+    bias = lookup.add_mutually_exclusive_group(required=True)
+    bias.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
+    bias.add_argument("--id-w", type=float, help="drain current per um of width in A/um")
+    bias.add_argument("--vgs", type=float, help="gate-source voltage in V, a magnitude for pmos")
+    lookup.add_argument("--tables", default="build/tables")
+    lookup.add_argument("--limits", default="signoff/tia.limits.toml")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -64,6 +89,16 @@ def main(argv=None):
         elif args.command == "vgs-check":
             from nipsizer import extracted
             extracted.check(args.config, args.design, args.folder)
+        elif args.command == "tables":
+            make_tables(args)
+        elif args.command == "lookup":
+            from nipsizer import gmid
+            if args.device not in ("nmos", "pmos"):
+                raise NipsizerError(f"device {args.device!r} is not nmos or pmos")
+            tables = gmid.load(args.tables, args.corner, limits=args.limits)
+            value = gmid.table_for(tables, args.device).lookup(args.quantity, args.l, args.vds, args.wf, gm_id=args.gm_id,
+                                                               id_w=args.id_w, vgs=args.vgs)
+            print(f"{args.device}.{args.quantity} = {value:.6g}")
     except NipsizerError as error:
         return refuse(error)
     except OSError as error:
@@ -108,6 +143,35 @@ def bench_params(limits, bench, given):
         name, values = next(iter(several.items()))
         raise NipsizerError(f"{bench}: {name} takes the values {', '.join(map(str, values))}; choose one with --param {name}=VALUE")
     return params
+
+
+def make_tables(args):
+    from nipsizer import gmid, kit
+
+    command = f"nipsizer tables --limits {args.limits}"
+    corners = None
+    if args.corners is not None:
+        corners = [name.strip() for name in args.corners.split(",")]
+        command += f" --corners {args.corners}"
+    lengths, fingers = gmid.LENGTHS_UM, gmid.FINGERS_UM
+    if args.l is not None:
+        lengths = gmid.values_list(args.l, "l", gmid.LENGTH_MIN_UM)
+        command += f" --l {args.l}"
+    if args.wf is not None:
+        fingers = gmid.values_list(args.wf, "wf", kit.FINGER_MIN_UM, kit.FINGER_MAX_UM)
+        command += f" --wf {args.wf}"
+    if args.vgs_step != gmid.VGS_STEP:
+        command += f" --vgs-step {args.vgs_step:g}"
+    if args.vds_step != gmid.VDS_STEP:
+        command += f" --vds-step {args.vds_step:g}"
+    command += f" -o {args.output}"
+    if args.runs is not None:
+        command += f" --runs {args.runs}"
+    if args.jobs is not None:
+        command += f" --jobs {args.jobs}"
+    for path in gmid.build(args.limits, corners, args.output, lengths, fingers, args.vgs_step, args.vds_step, args.jobs,
+                           command, args.runs):
+        print(path)
 
 
 def simulate(args):
