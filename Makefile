@@ -5,7 +5,7 @@ DESIGN = designs/tia_hand.json
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
 
-.PHONY: all venv netlist layout signoff vgs-check test clean
+.PHONY: all venv netlist layout signoff vgs-check tables test clean
 
 # each study in studies/ brings its own target
 -include studies/*/study.mk
@@ -34,9 +34,13 @@ signoff: netlist layout
 vgs-check: $(VENV) layout
 	$(PYTHON) -m nipsizer vgs-check --design $(DESIGN)
 
+# JOBS=N runs N decks at a time instead of one per core
+tables: $(VENV)
+	$(PYTHON) -m nipsizer tables --limits signoff/tia.limits.toml -o build/tables $(if $(JOBS),--jobs $(JOBS))
+
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/sim build/signoff build/studies .pytest_cache
+	rm -rf build/gds build/sim build/signoff build/studies build/tables build/benchmarks .pytest_cache
 	find nipsizer tests studies -name __pycache__ -type d -prune -exec rm -rf {} +

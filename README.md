@@ -37,6 +37,7 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 | `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
 | `signoff` | `netlist` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
+| `tables` | the gm/ID and resistor tables of every corner of `signoff/tia.limits.toml` in `build/tables/`, with one deck per core at a time or `JOBS` decks when given |
 | `test` | the tests in `tests/` and `studies/` |
 | `study-NAME` | the study in `studies/NAME`, which writes its results file there (not run in CI) |
 | `clean` | removes the layout, simulation and sign-off outputs under `build/` |
@@ -52,11 +53,26 @@ The committed netlists, the gate-source bench and the mismatch rows must equal w
 | `nipsizer layout DESIGN [-o FILE]` | draws the layout with KLayout and the SG13_dev PCells, and refuses a cell wider than the width row allows |
 | `nipsizer mismatch-rows [--limits FILE] [-o FILE]` | writes the project's mismatch rows at the corners of the limits file |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
+| `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
+| `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
 When a command refuses its input or cannot write a file, it prints a message that starts with `nipsizer: ` on stderr and exits with status 2. A message about a file names that file, on one line. Every file is written to a temporary file in its target's folder and renamed into place, and `nipsizer netlist` replaces the netlist and the bias file together or leaves both as they were.
 
 `nipsizer sim` is meant for design work. It loads only the MOS, resistor and capacitor corner sections of the kit, while signoff loads the whole corner set, so its figures can differ slightly from the sign-off values. Each run uses one ngspice thread and leaves its deck and log in `build/sim/BENCH/CORNER/`. A bench parameter that the specification gives a single value is set from it, and one that takes several values must be chosen with `--param`.
+
+## gm/ID tables
+
+`nipsizer tables` sweeps one finger of each device with its source and bulk tied, at every length and finger width of the grid, with VGS from 0 to 1.32 V and VDS from 0.05 to 1.3 V. The finger width is an axis of its own because the kit model does not scale with it. PMOS voltages are swept negative and stored as magnitudes. Each corner gives three files in `build/tables/`.
+
+| File | Axes | Arrays |
+|---|---|---|
+| `CORNER_nmos.npz`, `CORNER_pmos.npz` | l_um, wf_um, vds, vgs | id_w (A/um), gm_id (1/V), gds_id (1/V), gm_gds, cgg_w (F/um, overlap included), ft (Hz), vth (V) |
+| `CORNER_res.npz` | l_um, w_um | rppd, rhigh (Ohm, one segment at 0.1 V) |
+
+Every file also names its corner, device, kit and the command that made it. The default grid has 13 lengths from 0.13 to 8 um and finger widths of 1, 2, 3, 5, 7.5 and 10 um, in steps of 10 mV in VGS and 50 mV in VDS. Each deck runs in its own folder under `build/tables/run/`.
+
+A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias is found on each neighbouring grid curve, on the branch from the gm/ID peak upwards, and the quantity found there is interpolated between the curves, linear in the logarithm of L, in the finger width and in VDS. ID/W and fT are interpolated in their logarithm. A value off the branch or off the grid is refused, so a gm/ID above the lower of the neighbouring peaks is refused between two lengths. A lookup on a grid point returns the stored value.
 
 ## Continuous integration
 
