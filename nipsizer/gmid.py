@@ -24,7 +24,7 @@ VDS_MIN, VDS_MAX, VDS_STEP = 0.05, 1.3, 0.05
 
 RESISTOR_LENGTHS_UM = (2, 5, 10, 20, 40)
 RESISTOR_WIDTHS_UM = (0.5, 1, 2)
-# small enough that the resistor's voltage coefficient and self-heating do not show
+# bias of each resistor segment
 RESISTOR_VOLTS = 0.1
 
 OPERATING = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vth")
