@@ -35,6 +35,7 @@ ac dec 40 1 10g
 let tv = -v(in) / v(sense)
 * the pair's differential input is sense against vref, and x is its output
 let pair = v(xdut.x) / (v(sense) - v(vref))
+let second = v(xdut.g2) / v(xdut.x)
 
 alter vprobe ac = 0
 alter iprobe ac = 1
@@ -61,8 +62,9 @@ if hit gt 0
   let pole_hz = exp(f[hit-1] + share * (f[hit] - f[hit-1]))
   let loop_gain = t_mag[0]
   let pair_gain = mag(ac1.pair[0])
+  let second_gain = mag(ac1.second[0])
   meas ac rin_1k_ohm find vm(in_rin) at=1k
-  print pole_hz loop_gain pair_gain
+  print pole_hz loop_gain pair_gain second_gain
 else
   echo no 3 dB fall of the loop gain
 end

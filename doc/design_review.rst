@@ -15,8 +15,8 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-1
      - Resistor corners without temperature: rhigh at ss and -40 C puts M2 in triode with 13 uA in R.
      - high
-     - R is rppd at 32 kOhm nominal with 12.8 uA to 13.4 uA of standing current at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``), under the 14.8 uA bound. The hand model of the bound is not built yet.
-     - op.sat_margin_mv at every corner and the saturation_mismatch row in signoff run. The hand-model test: not built yet (nipsizer:hand).
+     - R is rppd at 32 kOhm nominal with 12.8 uA to 13.4 uA of standing current at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``), under the 14.8 uA bound. nipsizer/hand.py gives the bound at every corner from the resistor tables: with the input node at the design point's 0.3 V it runs from 18.99 uA at ss_hot to 32.14 uA at ff_cold (studies/hand_prediction, ``make study-hand_prediction``).
+     - op.sat_margin_mv at every corner and the saturation_mismatch row in signoff run. tests/test_hand.py::test_review_bounds (the 14.8 uA and 11.4 uA of the review), and tests/test_hand_prediction.py, which compares the bound at ss_hot with benches/r_bound.sp within 2 % and checks that ss_hot gives the least bound.
    * - DR-2
      - The thesis topology misses rin at ss_hot by about a factor of 2.
      - high
@@ -50,8 +50,8 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-8
      - Equation 2.3 misses the pole when Cc is bootstrapped by an open source.
      - medium
-     - The hand prediction is not built yet.
-     - Not built yet (nipsizer:hand).
+     - Equation 2.3 is coded as given, and a second form scales Cc and Cgs2 by (1 - G), with G taken at the pole itself because the line capacitance loads the input node there. Once both are bootstrapped, the drain junctions at the pair output and the gate-drain capacitance of M2 are no longer small beside them and are added. In the two-stage cell the dominant pole is the Miller pole at the pair output, so the bootstrap moves only the second pole.
+     - tests/test_hand.py on a one-stage stand-in with Cc from the M2 gate to in: equation 2.3 lies within 1.5 of the simulated pole at 1 kOhm, and at 10 MOhm the bootstrapped form does while equation 2.3 is off by more than 2. tests/test_hand_prediction.py holds the pole of the cell at both sources within 1.5.
    * - DR-9
      - One comparator pair cannot give 100 V/V and stops working at the top of the ramp.
      - medium

@@ -89,6 +89,26 @@ Three changes to the bias and the bleed were tried and left out. The study in st
 
 The noise is dominated by the bias chain, whose devices are unfiltered. M1 copies the noise of M8 six times, and M13 copies that of M9 and M10 three times. The noise study (studies/noise, ``make study-noise``) breaks the input-referred noise down by device and source at tt. The hand-sized point before the study measured 7.18 nA on the schematic, of which M10 gave 3.70 nA, M8 3.56 nA, M9 3.38 nA, M1 2.90 nA and M13 1.84 nA, with flicker and thermal noise of the same size in every bias device. Longer and lower-gm/ID bias devices brought it to 5.82 nA on the schematic and 5.80 nA at tt after extraction. The thermal floor of the topology (R, the 100 kOhm source, and M1 and M13 at the lowest gm that keeps them saturated at ss_hot and ff_hot) is 2.12 nA by hand calculation and 2.49 nA in simulation, above the 1.9 nA stretch row, so the row is out of reach with 24 uA in M1 and the input node at 0.3 V.
 
+Hand prediction
+---------------
+
+nipsizer carries the thesis equations ("CMOS Electrochemical Camera for Biological Cell Impedance Imaging", section 2.2) in nipsizer/hand.py and predicts the cell from the gm/ID tables of the kit (``make tables``). Each transistor is looked up at the current that its mirror ratio gives and at the drain-source voltage that its neighbours give it, and the small-signal figures follow from equations 2.1 and 2.2, the gain of the second stage and the pole-splitting sum of the Miller pair. ``nipsizer hand designs/tia_hand.json`` prints the prediction beside benches/hand.sp at tt, and tests/test_hand_prediction.py requires every figure to lie within a factor of 1.5 of ngspice.
+
+==========================  ==========  ==========
+Figure at tt                Hand        ngspice
+==========================  ==========  ==========
+pair gain                   23.44       24.14
+second-stage gain           32.81       33.81
+rin at 1 kHz                4.38 Ohm    4.35 Ohm
+loop gain, 1 kOhm source    175.2       168.9
+loop gain, 10 MOhm source   750.5       683.8
+dominant pole, 1 kOhm       114.5 kHz   106.5 kHz
+dominant pole, 10 MOhm      114.9 kHz   106.1 kHz
+supply current              56.28 uA    58.88 uA
+==========================  ==========  ==========
+
+The figures are from studies/hand_prediction (``make study-hand_prediction``), whose results file also holds gm, gds and the drain current of every transistor. The widest gap is the output conductance of M2 (26.2 uS against 35.5 uS), because the tables have source and bulk tied and M2's source sits at vref. The bound of DR-1 on the standing current through R, with out 0.1 V above the input node, is 18.99 uA at ss_hot by hand and in benches/r_bound.sp, and at least that at every other corner.
+
 Continuous integration
 ----------------------
 

@@ -123,8 +123,9 @@ def hand_check(args):
     from nipsizer import files, hand
 
     prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, args.corner)
-    lines = [f"hand prediction of {args.design} at {args.corner}", "", hand.table(found), "",
-             "standing current through r against the bound of DR-1 (out 0.1 V above in)",
+    command = f"nipsizer hand {args.design} --tables {args.tables} --limits {args.limits} --corner {args.corner}"
+    lines = [f"hand prediction of {args.design} at {args.corner}, written by '{command}'", "", hand.table(found), "",
+             "bound of DR-1 on the standing current through r, with out 0.1 V above in",
              *(f"{name:<16} {value * 1e6:12.4g} uA" for name, value in prediction.bounds.items())]
     text = "\n".join(lines) + "\n"
     print(text, end="")

@@ -1,4 +1,5 @@
 import io
+import itertools
 import math
 import os
 import re
@@ -8,6 +9,7 @@ from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RegularGridInterpolator
 
 from nipsizer import NipsizerError
 from nipsizer import files, kit, ngspice, spec
@@ -15,13 +17,15 @@ from nipsizer import files, kit, ngspice, spec
 LIMITS = "signoff/tia.limits.toml"
 FOLDER = "build/tables"
 
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8)
-FINGERS_UM = (1, 2, 3, 5, 7.5, 10)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.3, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8)
+# down to the kit's narrowest legal finger, because the second stage of the cell uses 0.5 um
+FINGERS_UM = (0.3, 0.5, 1, 2, 3, 5, 7.5, 10)
 LENGTH_MIN_UM = 0.13
 VGS_MAX = 1.32
 VGS_STEP = 0.01
 VDS_MIN, VDS_MAX, VDS_STEP = 0.05, 1.3, 0.05
 
+PARTS = ("nmos", "pmos", "res")
 RESISTOR_LENGTHS_UM = (2, 5, 10, 20, 40)
 RESISTOR_WIDTHS_UM = (0.5, 1, 2)
 # bias of each resistor segment
@@ -110,10 +114,11 @@ def resistor_deck(corner):
 # runs
 
 def build(limits_path=LIMITS, corners=None, output=FOLDER, lengths=LENGTHS_UM, fingers=FINGERS_UM,
-          vgs_step=VGS_STEP, vds_step=VDS_STEP, jobs=None, command="nipsizer tables", runs=None):
+          vgs_step=VGS_STEP, vds_step=VDS_STEP, jobs=None, command="nipsizer tables", runs=None, parts=PARTS):
     """Sweep both transistors and both resistors at the chosen corners into tables in output.
 
     Each deck runs in its own folder under runs (default output/run), and jobs decks run at a time.
+    parts narrows the tables to some of nmos, pmos and res.
     """
     limits = spec.load(limits_path)
     names = list(limits.corners) if corners is None else list(corners)
@@ -126,11 +131,17 @@ def build(limits_path=LIMITS, corners=None, output=FOLDER, lengths=LENGTHS_UM, f
     steps(VDS_MIN, VDS_MAX, vds_step, "VDS")
     output = Path(output)
 
+    unknown = set(parts) - set(PARTS)
+    if unknown or not parts:
+        raise NipsizerError(f"parts {', '.join(parts)}: choose among {', '.join(PARTS)}")
+
     work = []
     for corner in chosen:
         for device in kit.DEVICES:
-            work.append(("mos", corner, device, tuple(lengths), tuple(fingers), vgs_step, vds_step))
-        work.append(("res", corner))
+            if device in parts:
+                work.append(("mos", corner, device, tuple(lengths), tuple(fingers), vgs_step, vds_step))
+        if "res" in parts:
+            work.append(("res", corner))
     if jobs is None:
         jobs = min(os.cpu_count() or 1, len(work))
     if jobs < 1:
@@ -385,20 +396,20 @@ class Table:
         (name, value), = given
         for key, number in (("l", l), ("vds", vds), ("wf", wf), (name, value)):
             _number(self.path, key, number)
-        corners = _neighbours(self.path, [("l", self.axes["l_um"], l, math.log), ("wf", self.axes["wf_um"], wf, None),
-                                          ("vds", self.axes["vds"], vds, None)])
+        cell = _cell(self.path, [("l", self.axes["l_um"], l, math.log), ("wf", self.axes["wf_um"], wf, None),
+                                 ("vds", self.axes["vds"], vds, None)])
 
         vgs_axis = self.axes["vgs"]
         if name == "vgs" and not vgs_axis[0] <= value <= vgs_axis[-1]:
             raise NipsizerError(f"{self.path}: vgs {value:g} lies outside the table's {vgs_axis[0]:g} to {vgs_axis[-1]:g}")
-        found = []
-        for index, weight in corners:
+
+        def at_grid(index):
             at = value if name == "vgs" else self._bias(index, name, value)
             if quantity == "vgs":
-                found.append((at, weight))
-            else:
-                found.append((_along(vgs_axis, self.arrays[quantity][index], at, quantity in LOGARITHMIC), weight))
-        return _combine(found, quantity in LOGARITHMIC)
+                return at
+            return _along(vgs_axis, self.arrays[quantity][index], at, quantity in LOGARITHMIC)
+
+        return _interpolate(cell, at_grid, quantity in LOGARITHMIC)
 
     def _bias(self, index, name, value):
         """VGS at one grid point where gm_id or id_w takes the value, on the branch from the gm/id peak upwards."""
@@ -428,29 +439,37 @@ def _number(path, name, value):
         raise NipsizerError(f"{path}: {name} must be a finite number, not {value!r}")
 
 
-def _neighbours(path, axes):
-    """Grid indices around a point with their weights. A point on a grid line takes that line alone."""
-    corners = [((), 1.0)]
+def _cell(path, axes):
+    """The grid cell around a point: per axis its indices and their coordinates, one index on a grid line."""
+    found = []
     for name, axis, value, transform in axes:
         if not axis[0] <= value <= axis[-1]:
             raise NipsizerError(f"{path}: {name} {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
         exact = np.flatnonzero(axis == value)
+        coordinate = transform or (lambda x: x)
         if exact.size:
-            pairs = [(int(exact[0]), 1.0)]
-        else:
-            points = np.array([transform(x) for x in axis]) if transform else axis
-            point = transform(value) if transform else value
-            index = int(np.searchsorted(points, point, side="right")) - 1
-            fraction = (point - points[index]) / (points[index + 1] - points[index])
-            pairs = [(index, 1 - fraction), (index + 1, fraction)]
-        corners = [(position + (index,), weight * share) for position, weight in corners for index, share in pairs]
-    return corners
+            found.append(([int(exact[0])], None, None))
+            continue
+        index = int(np.searchsorted(axis, value, side="right")) - 1
+        found.append(([index, index + 1], [coordinate(axis[index]), coordinate(axis[index + 1])], coordinate(value)))
+    return found
 
 
-def _combine(found, logarithmic):
-    if logarithmic and all(value > 0 for value, _ in found):
-        return float(math.prod(value ** weight for value, weight in found))
-    return float(sum(value * weight for value, weight in found))
+def _interpolate(cell, at_grid, logarithmic):
+    """Multilinear interpolation by scipy of at_grid(index) over a grid cell, in the logarithm where asked and positive."""
+    values = np.array([at_grid(index) for index in itertools.product(*(indices for indices, _, _ in cell))], dtype=float)
+
+    # axes on which the point sits on a grid line take that line alone
+    spanned = [axis for axis, (indices, _, _) in enumerate(cell) if len(indices) == 2]
+    if not spanned:
+        return float(values[0])
+    values = values.reshape([2] * len(spanned))
+    logarithmic = logarithmic and bool(np.all(values > 0))
+    if logarithmic:
+        values = np.log(values)
+    interpolator = RegularGridInterpolator([cell[axis][1] for axis in spanned], values, method="linear")
+    result = float(interpolator([[cell[axis][2] for axis in spanned]])[0])
+    return math.exp(result) if logarithmic else result
 
 
 def _along(xs, ys, x, logarithmic=False, across_logarithm=False):
@@ -506,6 +525,6 @@ class ResistorTable:
         _number(self.path, "l_um", l_um)
         _number(self.path, "w_um", w_um)
         # -1/w rises with w, and R is close to linear in it
-        corners = _neighbours(self.path, [("l_um", self.axes["l_um"], l_um, None),
-                                          ("w_um", self.axes["w_um"], w_um, lambda width: -1 / width)])
-        return _combine([(self.arrays[kind][index], weight) for index, weight in corners], False)
+        cell = _cell(self.path, [("l_um", self.axes["l_um"], l_um, None),
+                                 ("w_um", self.axes["w_um"], w_um, lambda width: -1 / width)])
+        return _interpolate(cell, lambda index: self.arrays[kind][index], False)

@@ -1,4 +1,3 @@
-import cmath
 import math
 import re
 from dataclasses import dataclass, field
@@ -316,7 +315,7 @@ HAND_BENCH = "benches/hand.sp"
 BOUND_BENCH = "benches/r_bound.sp"
 OP_TABLE = "op_table.txt"
 DEVICE_FIGURES = ("ids", "gm", "gds")
-AC_FIGURES = ("pair_gain", "rin_1k_ohm", "pole_hz", "loop_gain", "idd_ua")
+AC_FIGURES = ("pair_gain", "second_gain", "rin_1k_ohm", "pole_hz", "loop_gain", "idd_ua")
 
 
 @dataclass
@@ -359,6 +358,7 @@ def rows(prediction, simulated, bound=None):
                              abs(measured[quantity]) * 1e6, units[quantity]))
     figures = prediction.figures
     found.append(Row("pair_gain", figures["pair_gain"], simulated["1k"]["pair_gain"], "V/V"))
+    found.append(Row("second_gain", figures["second_gain"], simulated["1k"]["second_gain"], "V/V"))
     found.append(Row("rin_1k", figures["rin_1k_ohm"], simulated["1k"]["rin_1k_ohm"], "Ohm"))
     found.append(Row("idd", figures["idd_ua"], simulated["1k"]["idd_ua"], "uA"))
     for label in SOURCES_OHM:
@@ -420,8 +420,9 @@ def bounds(point, tables_folder, limits):
     found = {}
     resistor = point.resistors["r"]
     for name, corner in limits.corners.items():
-        tables = gmid.load(tables_folder, name, kit=point.kit, limits=limits)
-        r_ohm = resistor.segments * tables["res"].resistance(resistor.type, resistor.l, resistor.w)
+        table = gmid.ResistorTable.load(tables_folder, name)
+        table.check(corner, point.kit)
+        r_ohm = resistor.segments * table.resistance(resistor.type, resistor.l, resistor.w)
         found[name] = r_current_bound(corner.vdd, point.vref, r_ohm)
     return found
 

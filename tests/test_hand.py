@@ -214,3 +214,54 @@ def test_pair_gain_of_the_bench_by_hand(tmp_path):
     figures, op = one_stage(tmp_path, "1k")
     by_hand = hand.pair_gain_eq_2_2(op["m4"]["gm"], 1 / op["m4"]["gds"], 1 / op["m6"]["gds"])
     assert figures["pair_gain"] == pytest.approx(by_hand, rel=0.1)
+
+
+# refused input of nipsizer hand
+
+def nipsizer_hand(*words):
+    import os
+    import subprocess
+    import sys
+
+    return subprocess.run([sys.executable, "-m", "nipsizer", "hand", *map(str, words)], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+
+
+def garbled_point(tmp_path, field, value):
+    import json
+
+    data = json.loads((ROOT / "designs/tia_hand.json").read_text())
+    data[field] = value
+    path = tmp_path / "point.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "no such table"),
+    ("nokit", "kit 'nokit' is not supported"),
+    ("corner", "no corner ss_warm"),
+    ("garbled", "field vref must be a number"),
+])
+def test_hand_refuses_bad_input(tmp_path, case, message):
+    output = tmp_path / "hand.txt"
+    output.write_text("earlier table\n")
+    tables = CASES / "tables"
+    point, corner = ROOT / "designs/tia_hand.json", "tt"
+    if case == "missing":
+        tables = tmp_path / "empty"
+        tables.mkdir()
+    elif case == "nokit":
+        point = garbled_point(tmp_path, "kit", "nokit")
+    elif case == "corner":
+        corner = "ss_warm"
+    else:
+        point = garbled_point(tmp_path, "vref", "0.3 V")
+
+    done = nipsizer_hand(point, "--tables", tables, "--corner", corner, "--folder", tmp_path / "sim", "-o", output)
+    assert done.returncode == 2, done.stderr
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("nipsizer: ") and message in lines[0], done.stderr
+    assert output.read_text() == "earlier table\n"
+    assert not (tmp_path / "sim").exists()

@@ -21,4 +21,6 @@ xr_1 r_1 r_2 vss rppd w=0.5u l=15.48u
 xr_2 r_2 r_3 vss rppd w=0.5u l=15.48u
 xr_3 r_3 out vss rppd w=0.5u l=15.48u
 xcc x in cap_cmim w=10u l=10u
+* one stage has no second, so g2 is x, joined by a zero-volt source for the bench's probe
+vstage g2 x 0
 .ends tia

@@ -54,6 +54,7 @@ The committed netlists, the gate-source bench and the mismatch rows must equal w
 | `nipsizer mismatch-rows [--limits FILE] [-o FILE]` | writes the project's mismatch rows at the corners of the limits file |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
+| `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations, prints each figure beside benches/hand.sp at one corner and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band |
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
@@ -70,9 +71,9 @@ When a command refuses its input or cannot write a file, it prints a message tha
 | `CORNER_nmos.npz`, `CORNER_pmos.npz` | l_um, wf_um, vds, vgs | id_w (A/um), gm_id (1/V), gds_id (1/V), gm_gds, cgg_w (F/um, overlap included), ft (Hz), vth (V) |
 | `CORNER_res.npz` | l_um, w_um | rppd, rhigh (Ohm, one segment at 0.1 V) |
 
-Every file also names its corner, device, kit and the command that made it. The default grid has 13 lengths from 0.13 to 8 um and finger widths of 1, 2, 3, 5, 7.5 and 10 um, in steps of 10 mV in VGS and 50 mV in VDS. Each deck runs in its own folder under `build/tables/run/`.
+Every file also names its corner, device, kit and the command that made it. The default grid has 14 lengths from 0.13 to 8 um and finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11), in steps of 10 mV in VGS and 50 mV in VDS. Each deck runs in its own folder under `build/tables/run/`.
 
-A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias is found on each neighbouring grid curve, on the branch from the gm/ID peak upwards, and the quantity found there is interpolated between the curves, linear in the logarithm of L, in the finger width and in VDS. ID/W and fT are interpolated in their logarithm. A value off the branch or off the grid is refused, so a gm/ID above the lower of the neighbouring peaks is refused between two lengths. A lookup on a grid point returns the stored value.
+A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias is found on each neighbouring grid curve, on the branch from the gm/ID peak upwards, and the quantity found there is interpolated between the curves by scipy's RegularGridInterpolator, linear in the logarithm of L, in the finger width and in VDS. ID/W and fT are interpolated in their logarithm. A value off the branch or off the grid is refused, so a gm/ID above the lower of the neighbouring peaks is refused between two lengths. A lookup on a grid point returns the stored value.
 
 ## Continuous integration
 
