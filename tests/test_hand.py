@@ -265,3 +265,14 @@ def test_hand_refuses_bad_input(tmp_path, case, message):
     assert len(lines) == 1 and lines[0].startswith("nipsizer: ") and message in lines[0], done.stderr
     assert output.read_text() == "earlier table\n"
     assert not (tmp_path / "sim").exists()
+
+
+@needs_ngspice
+def test_bound_bench_on_an_ideal_resistor(tmp_path):
+    # the stand-in's tia_rref is 32 kOhm, so out reaches vref + 0.1 V = 0.4 V at 0.8 V / 32 kOhm
+    netlists = {"tia.spice": (CASES / "standin_one_stage.spice").read_text(),
+                "tia_bias.spice": (CASES / "standin_bias.spice").read_text()}
+    figures = bench.simulate(ROOT / hand.BOUND_BENCH, spec.corner(LIMITS, "tt"), tmp_path, "tia", netlists, {},
+                             ["i_bound_ua"])
+    assert figures["i_bound_ua"] == pytest.approx(25.0, abs=0.05)
+    assert hand.r_current_bound(1.2, 0.3, 32e3) * 1e6 == pytest.approx(figures["i_bound_ua"], abs=0.05)
