@@ -72,6 +72,19 @@ def main(argv=None):
     lookup.add_argument("--tables", default="build/tables")
     lookup.add_argument("--limits", default="signoff/tia.limits.toml")
 
+    size = commands.add_parser("size", help="search the least-area sizing that meets every binding row at every corner")
+    size.add_argument("cell", choices=["tia"])
+    size.add_argument("--trials", type=int, default=300, help="trials added to the study (default 300)")
+    size.add_argument("--seed", type=int, default=7)
+    size.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
+    size.add_argument("--storage", help="an RDB URL that workers on several machines share (default a journal file)")
+    size.add_argument("--study", default="tia")
+    size.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    size.add_argument("--hand", default="designs/tia_hand.json", help="the hand-sized point, enqueued first")
+    size.add_argument("--limits", default="signoff/tia.limits.toml")
+    size.add_argument("--folder", default="build/search", help="journal, tables and trial run folders")
+    size.add_argument("-o", "--output", default="designs/tia.json")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -94,6 +107,8 @@ def main(argv=None):
         elif args.command == "sim":
             for name, value in simulate(args).items():
                 print(f"{args.bench}.{name} = {value:.6g}")
+        elif args.command == "size":
+            return size_cell(args)
         elif args.command == "hand":
             return hand_check(args)
         elif args.command == "vgs-check":
@@ -136,6 +151,36 @@ def hand_check(args):
         print(f"nipsizer: {len(outside)} of {len(found)} figures lie outside their band: {', '.join(outside)}",
               file=sys.stderr)
         return 1
+    return 0
+
+
+def size_cell(args):
+    import json
+    from pathlib import Path
+
+    from nipsizer import files, optimise, spec
+
+    command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
+               f"--study {args.study} --sampler {args.sampler}")
+    study = optimise.search(args.trials, args.seed, args.jobs, args.storage, args.study, args.folder, args.limits,
+                            args.hand, args.sampler)
+    trial = optimise.best(study)
+    if trial is None:
+        least = min((trial for trial in study.trials if trial.constraints),
+                    key=lambda trial: sum(max(value, 0) for value in trial.constraints.values()), default=None)
+        detail = ""
+        if least is not None:
+            missed = ", ".join(name for name, value in least.constraints.items() if value > 0)
+            detail = f"; trial {least.number} came closest and missed {missed}"
+        print(f"nipsizer: no feasible trial in {len(study.trials)}{detail}", file=sys.stderr)
+        return 1
+
+    winner = optimise.winner_point(trial, command, args.seed, len(study.trials), args.study)
+    hand = json.loads(Path(args.hand).read_text())
+    text, _ = optimise.report(spec.load(args.limits), {"hand": hand, "winner": winner}, args.folder)
+    print(text, end="")
+    files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
+    files.write_text(args.output, json.dumps(winner, indent=2) + "\n")
     return 0
 
 

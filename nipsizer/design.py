@@ -60,9 +60,13 @@ class Design:
         return dict(table)
 
     def needed(self):
+        return self.needed_for(self.options)
+
+    @staticmethod
+    def needed_for(options):
         names = list(COMMON)
         for (option, value), extra in BY_OPTION.items():
-            if self.options[option] == value:
+            if options[option] == value:
                 names += [name for name in extra if name not in names]
         return names
 

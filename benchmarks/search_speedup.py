@@ -1,0 +1,51 @@
+import argparse
+import os
+import shutil
+import time
+from pathlib import Path
+
+from nipsizer import optimise
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def first_feasible(study):
+    """Number of trials up to and including the first feasible one, or None."""
+    for count, trial in enumerate(sorted(study.trials, key=lambda trial: trial.number), start=1):
+        if trial.constraints and trial.user_attrs.get("feasible") and all(value <= 0 for value in trial.constraints.values()):
+            return count
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="wall time of the search over worker counts, and trials to the "
+                                                 "first feasible point for TPE and random sampling")
+    parser.add_argument("--trials", type=int, default=40, help="trials of each speedup run")
+    parser.add_argument("--jobs", default="1,2,4")
+    parser.add_argument("--budget", type=int, default=0, help="trials of each sampler run (0 leaves them out)")
+    parser.add_argument("--seed", type=int, default=optimise.SEED)
+    args = parser.parse_args(argv)
+
+    folder = ROOT / "build/benchmarks/search"
+    shutil.rmtree(folder, ignore_errors=True)
+    print(f"cores: {os.cpu_count()}")
+    times = {}
+    for jobs in [int(value) for value in args.jobs.split(",")]:
+        start = time.monotonic()
+        optimise.search(args.trials, args.seed, jobs, None, f"speedup_{jobs}", folder / f"jobs_{jobs}",
+                        ROOT / optimise.LIMITS, ROOT / optimise.HAND)
+        times[jobs] = time.monotonic() - start
+        print(f"jobs {jobs}: {args.trials} trials in {times[jobs]:.1f} s, "
+              f"speedup {times[min(times)] / times[jobs]:.2f} over {min(times)} job(s)")
+
+    if args.budget:
+        for kind in ("tpe", "random"):
+            study = optimise.search(args.budget, args.seed, 4, None, f"first_{kind}", folder / kind,
+                                    ROOT / optimise.LIMITS, ROOT / optimise.HAND, kind)
+            found = first_feasible(study)
+            text = f"after {found} trials" if found else f"none in {args.budget} trials"
+            print(f"{kind}: first feasible point {text}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,482 @@
+import importlib.util
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from nipsizer import NipsizerError, bench, design, files, gmid, netlist, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = "signoff/tia.limits.toml"
+HAND = "designs/tia_hand.json"
+WINNER = "designs/tia.json"
+FOLDER = "build/search"
+STUDY = "tia"
+SEED = 7
+TRIALS = 300
+JOBS = 1
+
+# search space
+LENGTHS_UM = (0.13, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+FINGER_UM = (0.3, 10.0, 0.05)
+FINGERS_MAX = 12
+VREF_V = (design.VREF_RANGE[0], design.VREF_RANGE[1], 0.01)
+IBIAS_UA = (design.IBIAS_RANGE_UA[0], design.IBIAS_RANGE_UA[1], 0.25)
+R_WIDTH_UM = (0.5, 2.0, 0.05)
+R_SEGMENTS = (1, 8)
+RZ_LENGTH_UM = (2.0, 20.0, 0.5)
+RZ_SEGMENTS = (1, 4)
+CC_SIDE_UM = (7.0, 16.0, 0.25)
+
+# devices that share one size, as a matched pair or a load
+GROUPS = {"m3": ("m3", "m4"), "m5": ("m5", "m6")}
+
+# mirrors drawn from one unit finger each, with a finger count of their own; m9 copies m8 at equal current
+MIRRORS = {"n": ("m8", "m9", "m1"), "p": ("m10", "m7", "m12", "m13")}
+SAME_COUNT = {"m9": "m8"}
+
+# built values of each option; the others are not in the generator yet
+BUILT_OPTIONS = {"amplifier": ("two_stage",), "bleed": ("on", "off"), "cascode": ("off",)}
+
+# the project's own constraints of DR-3, at every corner
+ZT_ERROR_PCT = 3.0
+SAT_MARGIN_MV = 50.0
+
+# schematic bounds tighter than the limits by the shift that extraction and mismatch gave the hand-sized point
+# in its sign-off run (rin 84.1 to 92.2 Ohm, phase margin 66.3 to 62.5 degrees, zt 2.82 % under mismatch)
+ALLOWANCE = {"rin": 10.0, "phase_margin": 4.0}
+ZT_MISMATCH_PCT = 1.0
+
+WIDTH_PATTERN = re.compile(r"(\d+(?:\.\d+)?) um (?:by|wide)")
+
+
+@dataclass
+class Bound:
+    """One constraint: a figure of one bench, its side and its bound, with the scale of a violation."""
+    name: str
+    bench: str
+    figure: str
+    low: float = -math.inf
+    high: float = math.inf
+    scale: float = 1.0
+    params: dict = field(default_factory=dict)
+
+    def violation(self, value):
+        """Zero or less when met, scaled so that one unit is one scale past the bound."""
+        if value is None or not math.isfinite(value):
+            return 1.0
+        return max(self.low - value, value - self.high) / self.scale
+
+
+def bounds(limits):
+    """Binding rows of the limits file as constraints, tightened by the allowances, and the constraints of DR-3."""
+    found = []
+    for row in limits.specs:
+        if row.get("stretch") or "samples" in row:
+            continue
+        bench_name, figure = row["figure"].split(".", 1)
+        low = row.get("min", -math.inf)
+        high = row.get("max", math.inf)
+        allowance = ALLOWANCE.get(row["name"], 0.0)
+        low = low + allowance if math.isfinite(low) else low
+        high = high - allowance if math.isfinite(high) else high
+        scale = max(abs(value) for value in (low, high) if math.isfinite(value)) or 1.0
+        at = row.get("at", {})
+        several = {name: value for name, value in at.items() if isinstance(value, list)}
+        single = {name: value for name, value in at.items() if not isinstance(value, list)}
+        if len(several) > 1:
+            raise NipsizerError(f"{limits.source}: row {row['name']} sweeps more than one condition")
+        if several:
+            (name, values), = several.items()
+            for value in values:
+                found.append(Bound(f"{row['name']}@{name}={value}", bench_name, figure, low, high, scale,
+                                   {**single, name: value}))
+        else:
+            found.append(Bound(row["name"], bench_name, figure, low, high, scale, single))
+    if not found:
+        raise NipsizerError(f"{limits.source}: no binding row")
+    # the constraints of DR-3 share the runs of the binding rows on their benches
+    shared = {bound.bench: bound.params for bound in reversed(found)}
+    limit = ZT_ERROR_PCT - ZT_MISMATCH_PCT
+    found.append(Bound("zt_error", "ac", "zt_error_pct", -limit, limit, ZT_ERROR_PCT, dict(shared.get("ac", {}))))
+    found.append(Bound("sat_margin", "op", "sat_margin_mv", SAT_MARGIN_MV, math.inf, SAT_MARGIN_MV,
+                       dict(shared.get("op", {}))))
+    return found
+
+
+def worst(values_by_corner, bound):
+    """(corner, value, violation) of the corner that violates most; a missing figure violates."""
+    if not values_by_corner:
+        raise NipsizerError(f"no figure of {bound.name} at any corner")
+    scored = [(bound.violation(value), corner, value) for corner, value in values_by_corner.items()]
+    violation, corner, value = max(scored, key=lambda item: (item[0], item[1]))
+    return corner, value, violation
+
+
+# design point of a trial
+
+def _float(trial, name, low, high, step):
+    return round(trial.suggest_float(name, low, high, step=step), 4)
+
+
+def propose(trial, hand, resistance):
+    """A design point dict from the trial's choices; R is held at its nominal value by the segment length."""
+    data = {"cell": hand["cell"], "kit": hand["kit"]}
+    data["options"] = {name: trial.suggest_categorical(name, list(values)) for name, values in BUILT_OPTIONS.items()}
+    data["vref"] = _float(trial, "vref", *VREF_V)
+    data["ibias_ua"] = _float(trial, "ibias_ua", *IBIAS_UA)
+
+    needed = design.Design.needed_for(data["options"])
+    units, sizes = {}, {}
+    for name in needed:
+        mirror = next((group for group, members in MIRRORS.items() if name in members), None)
+        leader = next((first for first, members in GROUPS.items() if name in members), name)
+        if mirror:
+            if mirror not in units:
+                units[mirror] = (LENGTHS_UM[trial.suggest_int(f"{mirror}_l", 0, len(LENGTHS_UM) - 1)],
+                                 _float(trial, f"{mirror}_wf", *FINGER_UM))
+            length, finger = units[mirror]
+            counter = SAME_COUNT.get(name, name)
+            if counter not in sizes:
+                sizes[counter] = trial.suggest_int(f"{counter}_ng", 1, FINGERS_MAX)
+            count = sizes[counter]
+        else:
+            if leader not in sizes:
+                sizes[leader] = (LENGTHS_UM[trial.suggest_int(f"{leader}_l", 0, len(LENGTHS_UM) - 1)],
+                                 _float(trial, f"{leader}_wf", *FINGER_UM), trial.suggest_int(f"{leader}_ng", 1, FINGERS_MAX))
+            length, finger, count = sizes[leader]
+        data.setdefault("transistors", {})[name] = {"type": hand["transistors"][name]["type"],
+                                                   "w": round(finger * count, 4), "l": length, "ng": count}
+
+    kind = trial.suggest_categorical("r_type", ["rppd", "rhigh"])
+    width = _float(trial, "r_w", *R_WIDTH_UM)
+    segments = trial.suggest_int("r_segments", *R_SEGMENTS)
+    length = segment_length(resistance, kind, width, design.R_NOMINAL_KOHM * 1e3 / segments)
+    data["resistors"] = {"r": {"type": kind, "w": width, "l": length, "segments": segments}}
+    if data["options"]["amplifier"] == "two_stage":
+        data["resistors"]["rz"] = {"type": "rppd", "w": 0.5, "l": _float(trial, "rz_l", *RZ_LENGTH_UM),
+                                   "segments": trial.suggest_int("rz_segments", *RZ_SEGMENTS)}
+    side = _float(trial, "cc_side", *CC_SIDE_UM)
+    data["capacitors"] = {"cc": {"type": "cmim", "w": side, "l": side}}
+    return data
+
+
+def segment_length(resistance, kind, width, target_ohm):
+    """Length on the 10 nm grid that gives one segment its share of R at tt, from the resistor table."""
+    lengths = resistance.axes["l_um"]
+    low, high = float(lengths[0]), float(lengths[-1])
+    at_low, at_high = resistance.resistance(kind, low, width), resistance.resistance(kind, high, width)
+    if not at_low <= target_ohm <= at_high:
+        raise NipsizerError(f"{kind} {width:g} um wide cannot give {target_ohm:.0f} Ohm between {low:g} and {high:g} um")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if resistance.resistance(kind, middle, width) < target_ohm:
+            low = middle
+        else:
+            high = middle
+    return round((low + high) / 2, 2)
+
+
+def _nearest(values, value):
+    return min(range(len(values)), key=lambda index: (abs(values[index] - value), index))
+
+
+def hand_params(hand):
+    """The trial parameters nearest the hand-sized point, for enqueueing it first.
+
+    A mirror takes the length and finger of its reference (m8, m10) and the finger count that gives the
+    reference's current ratio, so a point whose mirrors break the unit-finger rule comes back changed.
+    """
+    devices = hand["transistors"]
+    params = {name: hand["options"][name] for name in BUILT_OPTIONS}
+    params["vref"] = hand["vref"]
+    params["ibias_ua"] = hand["ibias_ua"]
+    for mirror, members in MIRRORS.items():
+        reference = devices[members[0]]
+        params[f"{mirror}_l"] = _nearest(LENGTHS_UM, reference["l"])
+        params[f"{mirror}_wf"] = round(reference["w"] / reference["ng"], 4)
+        unit = reference["w"] / reference["ng"] / reference["l"]
+        for name in members:
+            if name in devices and name not in SAME_COUNT:
+                ratio = devices[name]["w"] / devices[name]["l"] / unit
+                params[f"{name}_ng"] = min(FINGERS_MAX, max(1, round(ratio)))
+    mirrored = {name for members in MIRRORS.values() for name in members}
+    for name, device in devices.items():
+        if name in mirrored or any(name in members and name != leader for leader, members in GROUPS.items()):
+            continue
+        params[f"{name}_l"] = _nearest(LENGTHS_UM, device["l"])
+        params[f"{name}_wf"] = round(device["w"] / device["ng"], 4)
+        params[f"{name}_ng"] = device["ng"]
+    r = hand["resistors"]["r"]
+    params.update(r_type=r["type"], r_w=r["w"], r_segments=r["segments"])
+    if "rz" in hand["resistors"]:
+        params.update(rz_l=hand["resistors"]["rz"]["l"], rz_segments=hand["resistors"]["rz"]["segments"])
+    params["cc_side"] = hand["capacitors"]["cc"]["w"]
+    return params
+
+
+# evaluation
+
+def _sat_margins():
+    path = ROOT / "benches/sat_margin.py"
+    module_spec = importlib.util.spec_from_file_location("sat_margin", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module.margins
+
+
+def layout_width(point_path, folder):
+    """Width in um that the layout script draws, or its refusal's width; None when it fails otherwise."""
+    from nipsizer import layout
+
+    done = layout.draw(point_path, Path(folder, "cell.gds"))
+    match = WIDTH_PATTERN.search(done.stdout)
+    if match and (done.returncode == 0 or "wide, more than" in done.stdout):
+        return float(match.group(1))
+    return None
+
+
+@dataclass
+class Result:
+    area: float
+    figures: dict
+    violations: dict
+    complete: bool
+
+    @property
+    def feasible(self):
+        return self.complete and all(value <= 0 for value in self.violations.values())
+
+
+ORDER = ("op", "ac", "stb", "startup", "tia")
+
+# a transistor drawn as one row of fingers is about ng (L + 0.7 um) wide, and the cell adds 0.44 um to its widest row
+FINGER_EXTRA_UM = 0.7
+ROW_EXTRA_UM = 0.44
+ESTIMATE_SLACK_UM = 0.5
+
+
+def estimated_width(point):
+    """Width of the widest single transistor row; rows that hold two devices are left to the layout."""
+    return max(device.ng * (device.l + FINGER_EXTRA_UM) for device in point.transistors.values()) + ROW_EXTRA_UM
+
+
+def runs(constraints):
+    """{(bench, conditions): bounds} with one entry per bench run, in the order of ORDER."""
+    found = {}
+    for bound in constraints:
+        if bound.bench not in ORDER:
+            raise NipsizerError(f"the search cannot run bench {bound.bench} of row {bound.name}")
+        found.setdefault((bound.bench, tuple(sorted(bound.params.items()))), []).append(bound)
+    return dict(sorted(found.items(), key=lambda item: ORDER.index(item[0][0])))
+
+
+def evaluate(data, limits, folder, stop_early=True, keep=False):
+    """Figures and violations of a design point at every corner, bench by bench, cheapest first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    point = design.Design(data, "<trial>")
+    netlists = {f"{point.cell}.spice": netlist.write(point, "nipsizer size"),
+                f"{point.cell}_bias.spice": netlist.write_bias(point, "nipsizer size")}
+    constraints = bounds(limits)
+    figures, violations = {}, {}
+
+    # a row of fingers that cannot fit is refused before any run
+    estimate = estimated_width(point)
+    for bound in constraints:
+        if bound.bench == "tia" and bound.violation(estimate - ESTIMATE_SLACK_UM) > 0:
+            figures[bound.name] = {"estimate": estimate}
+            violations[bound.name] = bound.violation(estimate)
+    if stop_early and violations:
+        shutil.rmtree(folder, ignore_errors=True)
+        return Result(point.area_um2(), figures, {bound.name: violations.get(bound.name, 1.0) for bound in constraints},
+                      False)
+
+    try:
+        for bench_name in ORDER:
+            for (name, conditions), members in runs(constraints).items():
+                if name != bench_name:
+                    continue
+                if name == "tia":
+                    point_path = folder / "point.json"
+                    files.write_text(point_path, json.dumps(data, indent=2) + "\n")
+                    width = layout_width(point_path, folder)
+                    for bound in members:
+                        figures[bound.name] = {"layout": width}
+                    continue
+                for corner_name, corner in limits.corners.items():
+                    label = "_".join([corner_name, name, *(str(value) for _, value in conditions)])
+                    values = _run(name, dict(conditions), corner, folder / label, point, netlists,
+                                  [bound.figure for bound in members])
+                    for bound in members:
+                        figures.setdefault(bound.name, {})[corner_name] = values.get(bound.figure)
+            for bound in constraints:
+                if bound.bench == bench_name:
+                    violations[bound.name] = worst(figures[bound.name], bound)[2]
+            if stop_early and any(value > 0 for value in violations.values()):
+                break
+    finally:
+        if not keep:
+            shutil.rmtree(folder, ignore_errors=True)
+    complete = all(bound.name in violations for bound in constraints)
+    for bound in constraints:
+        violations.setdefault(bound.name, 1.0)
+    return Result(point.area_um2(), figures, violations, complete)
+
+
+def _run(bench_name, params, corner, folder, point, netlists, wanted):
+    """Figures of one bench run; a failed run or an unread figure gives an empty result, which violates."""
+    try:
+        if bench_name == "op":
+            values = bench.simulate(ROOT / "benches/op.sp", corner, folder, point.cell, netlists, params, ["idd_ua"])
+            found = _sat_margins()((folder / "run.log").read_text(errors="replace"))
+            values["sat_margin_mv"] = min(margin for margin, _ in found) * 1e3
+            return values
+        return bench.simulate(ROOT / f"benches/{bench_name}.sp", corner, folder, point.cell, netlists, params,
+                              [figure for figure in wanted])
+    except (NipsizerError, ValueError, OSError):
+        return {}
+
+
+# study
+
+def storage_for(storage, folder, study):
+    """An RDB URL as given, or the journal file of the study under the folder."""
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+
+    if storage:
+        return storage
+    path = Path(folder, f"{study}.journal")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return optuna.storages.JournalStorage(JournalFileBackend(str(path)))
+
+
+def sampler(seed, kind="tpe"):
+    import optuna
+
+    if kind == "random":
+        return optuna.samplers.RandomSampler(seed=seed)
+    return optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
+
+
+def objective(limits_path, hand, folder):
+    limits = spec.load(limits_path)
+    resistance = gmid.ResistorTable.load(Path(folder, "tables"), "tt")
+
+    def run(trial):
+        import optuna
+
+        # a bound that was not reached counts as violated by one unit, so a trial ranks by how far it got
+        names = [bound.name for bound in bounds(limits)]
+        try:
+            data = propose(trial, hand, resistance)
+            result = evaluate(data, limits, Path(folder, "trials", f"trial_{trial.number:05d}"))
+        except NipsizerError as error:
+            for name in names:
+                trial.set_constraint(name, 1.0)
+            trial.set_user_attr("refused", str(error))
+            raise optuna.TrialPruned(str(error)) from None
+        for name in names:
+            trial.set_constraint(name, result.violations[name])
+        trial.set_user_attr("figures", result.figures)
+        trial.set_user_attr("design", data)
+        trial.set_user_attr("feasible", result.feasible)
+        return result.area
+
+    return run
+
+
+def worker(index, share, study_name, storage, folder, limits_path, hand_path, seed, kind):
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    hand = json.loads(Path(hand_path).read_text())
+    study = optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
+                              sampler=sampler(seed + index, kind))
+    study.optimize(objective(limits_path, hand, folder), n_trials=share)
+
+
+def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, folder=FOLDER, limits_path=LIMITS,
+           hand_path=HAND, kind="tpe"):
+    """Run the study to a fixed count of new trials, split over jobs worker processes; returns the study."""
+    import optuna
+    from concurrent.futures import ProcessPoolExecutor
+
+    if trials < 1 or jobs < 1:
+        raise NipsizerError(f"--trials {trials} and --jobs {jobs} must both be 1 or more")
+    hand = json.loads(Path(hand_path).read_text())
+    design.Design(hand, str(hand_path))
+    limits = spec.load(limits_path)
+    bounds(limits)
+    folder = Path(folder)
+    gmid.build(limits_path, ["tt"], folder / "tables", jobs=1, runs=folder / "tables" / "run", parts=("res",))
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
+                                sampler=sampler(seed, kind), direction="minimize", load_if_exists=True)
+    if not study.trials:
+        study.enqueue_trial(hand_params(hand))
+
+    shares = [trials // jobs + (1 if index < trials % jobs else 0) for index in range(jobs)]
+    arguments = (study_name, storage, str(folder), str(limits_path), str(hand_path), seed, kind)
+    if jobs == 1:
+        worker(0, shares[0], *arguments)
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            for future in [pool.submit(worker, index, share, *arguments) for index, share in enumerate(shares)]:
+                future.result()
+    return optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name))
+
+
+def best(study):
+    """The feasible trial of least area; ties go to the earlier trial."""
+    import optuna
+
+    done = [trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE
+            and trial.user_attrs.get("feasible") and trial.constraints
+            and all(value <= 0 for value in trial.constraints.values())]
+    if not done:
+        return None
+    return min(done, key=lambda trial: (trial.value, trial.number))
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise NipsizerError("the commit of the search cannot be read from git")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    return done.stdout.strip() + ("+changes" if dirty else "")
+
+
+def winner_point(trial, command, seed, trials, study_name):
+    data = dict(trial.user_attrs["design"])
+    data["made_by"] = (f"'{command}' (optuna TPE, seed {seed}, {trials} trials, study {study_name}, trial "
+                       f"{trial.number}) at commit {commit()}; the least gate and resistor area that met every "
+                       f"binding row at the five corners on the schematic netlist, with the constraints of DR-3")
+    return data
+
+
+def report(limits, points, folder):
+    """Area and, for every constraint, the worst corner and figure of each named point, fully evaluated."""
+    results = {name: evaluate(data, limits, Path(folder, "report", name), stop_early=False)
+               for name, data in points.items()}
+    names = list(points)
+    lines = [f"{'':<24}" + "".join(f"{name:>30}" for name in names)]
+    lines.append(f"{'area (um2)':<24}" + "".join(f"{results[name].area:>30.1f}" for name in names))
+    for bound in bounds(limits):
+        cells = []
+        for name in names:
+            corner, value, violation = worst(results[name].figures.get(bound.name, {}), bound)
+            mark = "" if violation <= 0 else " !"
+            text = "missing" if value is None else f"{value:.4g}"
+            cells.append(f"{text} at {corner}{mark}")
+        lines.append(f"{bound.name:<24}" + "".join(f"{cell:>30}" for cell in cells))
+    lines.append("")
+    lines.append("! marks a figure past its bound; bounds are the limits tightened by the allowances of the search")
+    return "\n".join(lines) + "\n", results

@@ -1,0 +1,210 @@
+import copy
+import json
+import math
+
+import pytest
+
+from conftest import ROOT, needs_ngspice
+from nipsizer import NipsizerError, bench, design, gmid, optimise, spec
+
+LIMITS = spec.load(ROOT / "signoff/tia.limits.toml")
+HAND = json.loads((ROOT / "designs/tia_hand.json").read_text())
+BOUNDS = {bound.name: bound for bound in optimise.bounds(LIMITS)}
+
+
+# bounds from the limits file
+
+def test_binding_rows_become_bounds():
+    assert sorted(BOUNDS) == sorted([
+        "rin", "zt_flatness", "phase_margin@rsrc=1k", "phase_margin@rsrc=100k", "phase_margin@rsrc=10meg",
+        "supply_current", "width", "startup", "zt_error", "sat_margin"])
+    assert BOUNDS["rin"].high == LIMITS.bound("rin", "max") - optimise.ALLOWANCE["rin"]
+    assert BOUNDS["phase_margin@rsrc=10meg"].low == LIMITS.bound("phase_margin", "min") + optimise.ALLOWANCE["phase_margin"]
+    assert BOUNDS["phase_margin@rsrc=10meg"].params == {"rsrc": "10meg", "cin": "0.2p"}
+    assert BOUNDS["supply_current"].high == LIMITS.bound("supply_current", "max")
+    assert BOUNDS["width"].high == LIMITS.bound("width", "max")
+
+
+@pytest.mark.parametrize("name", sorted(BOUNDS))
+def test_just_past_each_bound(name):
+    bound = BOUNDS[name]
+    step = 1e-3 * bound.scale
+    for edge, outward in ((bound.low, -1), (bound.high, 1)):
+        if math.isfinite(edge):
+            assert bound.violation(edge - outward * step) <= 0, (name, edge)
+            assert bound.violation(edge + outward * step) > 0, (name, edge)
+
+
+def test_dr3_bounds():
+    assert (BOUNDS["zt_error"].low, BOUNDS["zt_error"].high) == (-2.0, 2.0)
+    assert BOUNDS["sat_margin"].low == optimise.SAT_MARGIN_MV == 50.0
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf])
+def test_missing_figure_violates(value):
+    assert BOUNDS["rin"].violation(value) > 0
+
+
+# worst corner
+
+@pytest.mark.parametrize("values, corner", [
+    ({"tt": 40.0, "ss_hot": 85.0}, "ss_hot"),
+    ({"ss_hot": 85.0, "tt": 40.0}, "ss_hot"),
+    ({"tt": 85.0, "ss_hot": 40.0}, "tt"),
+])
+def test_worst_corner_of_an_upper_bound(values, corner):
+    assert optimise.worst(values, BOUNDS["rin"])[:2] == (corner, values[corner])
+
+
+@pytest.mark.parametrize("values, corner", [
+    ({"ff_hot": 62.0, "tt": 80.0}, "ff_hot"),
+    ({"tt": 80.0, "ff_hot": 62.0}, "ff_hot"),
+])
+def test_worst_corner_of_a_lower_bound(values, corner):
+    assert optimise.worst(values, BOUNDS["phase_margin@rsrc=10meg"])[:2] == (corner, values[corner])
+
+
+def test_worst_corner_of_a_window():
+    # -1.9 % lies 0.1 from its edge, 1.5 % lies 0.5 from the other
+    assert optimise.worst({"tt": 1.5, "ff_cold": -1.9}, BOUNDS["zt_error"])[0] == "ff_cold"
+    assert optimise.worst({"ff_cold": -1.9, "tt": 1.5}, BOUNDS["zt_error"])[0] == "ff_cold"
+
+
+def test_missing_corner_is_the_worst():
+    corner, value, violation = optimise.worst({"tt": 40.0, "ss_hot": None}, BOUNDS["rin"])
+    assert (corner, value) == ("ss_hot", None) and violation > 0
+
+
+def test_no_figure_at_all_is_refused():
+    with pytest.raises(NipsizerError, match="no figure"):
+        optimise.worst({}, BOUNDS["rin"])
+
+
+# area
+
+def test_area_of_the_hand_point():
+    # gate area: m1 65.6, m2 6, m3 and m4 5 each, m5 and m6 3 each, m7 59.4, m8 and m9 11 each, m10 29.7,
+    # m11 4.5, m12 118.8, m13 156.8, m15 6.6 and m16 15.4, in all 500.8 um2; r 0.5 * 15.48 * 4 = 30.96 um2
+    # and rz 0.5 * 10 * 3 = 15 um2
+    point = design.Design(HAND)
+    assert point.gate_area_um2() == pytest.approx(500.8)
+    assert point.area_um2() == pytest.approx(546.76)
+
+
+# design points of the search
+
+class Fixed:
+    """A trial that answers every suggestion from a table, as an enqueued trial does."""
+
+    def __init__(self, params):
+        self.params = params
+
+    def suggest_categorical(self, name, choices):
+        assert self.params[name] in choices, name
+        return self.params[name]
+
+    def suggest_float(self, name, low, high, step=None):
+        assert low <= self.params[name] <= high, name
+        return self.params[name]
+
+    def suggest_int(self, name, low, high):
+        assert low <= self.params[name] <= high, name
+        return self.params[name]
+
+
+@pytest.fixture(scope="module")
+def resistance():
+    return gmid.ResistorTable.load(ROOT / "tests/cases/tables", "tt")
+
+
+def test_enqueued_hand_point_comes_back(resistance):
+    data = optimise.propose(Fixed(optimise.hand_params(HAND)), HAND, resistance)
+    expected = copy.deepcopy(HAND)
+    for key in ("made_by", "notes"):
+        expected.pop(key)
+    got_r, want_r = data["resistors"]["r"].pop("l"), expected["resistors"]["r"].pop("l")
+
+    # m1 and m13 break the unit-finger rule, so they come back as whole fingers of m8 and m10
+    assert data["transistors"].pop("m1") == {"type": "nmos", "w": 16.5, "l": 4.0, "ng": 6}
+    assert data["transistors"].pop("m13") == {"type": "pmos", "w": 29.7, "l": 3.0, "ng": 3}
+    for name in ("m1", "m13"):
+        expected["transistors"].pop(name)
+    assert data == expected
+
+    # the segment length comes from the table, so it lands near the hand point's 15.48 um
+    assert got_r == pytest.approx(want_r, rel=0.02)
+
+
+def test_segment_length_gives_its_share(resistance):
+    length = optimise.segment_length(resistance, "rppd", 0.5, 8000.0)
+    assert resistance.resistance("rppd", length, 0.5) == pytest.approx(8000.0, rel=1e-3)
+
+
+def test_segment_length_out_of_the_table(resistance):
+    with pytest.raises(NipsizerError, match="cannot give"):
+        optimise.segment_length(resistance, "rppd", 0.5, 1e6)
+
+
+# evaluation
+
+def test_width_estimate_of_the_hand_point():
+    # four fingers of m1 and of m13 at L = 4 um give the widest rows, 4 * 4.7 + 0.44 = 19.24 um as drawn
+    assert optimise.estimated_width(design.Design(HAND)) == pytest.approx(19.24)
+
+
+def test_row_too_wide_is_refused_before_any_run(tmp_path, monkeypatch):
+    def never(*args, **kwargs):
+        raise AssertionError("a bench ran")
+
+    monkeypatch.setattr(bench, "simulate", never)
+    point = copy.deepcopy(HAND)
+    point["transistors"]["m1"].update(w=16.5, ng=6)
+    result = optimise.evaluate(point, LIMITS, tmp_path / "trial")
+    assert not result.feasible and result.violations["width"] > 0
+    assert result.figures["width"] == {"estimate": pytest.approx(6 * 4.7 + 0.44)}
+
+
+def test_failed_run_violates(tmp_path, monkeypatch):
+    def broken(*args, **kwargs):
+        raise NipsizerError("ngspice exited with 1")
+
+    monkeypatch.setattr(bench, "simulate", broken)
+    result = optimise.evaluate(HAND, LIMITS, tmp_path / "trial")
+    assert not result.feasible
+    assert result.violations["supply_current"] > 0 and result.violations["sat_margin"] > 0
+    assert all(value is None for value in result.figures["supply_current"].values())
+
+
+@needs_ngspice
+def test_bleed_in_triode_is_rejected(tmp_path):
+    # the bleed at a quarter of its length sources about four times its 12 uA, more than M2 sinks,
+    # so out is pulled up to vdd and m13 leaves saturation
+    point = copy.deepcopy(HAND)
+    point["transistors"]["m13"].update(l=1.0)
+    result = optimise.evaluate(point, LIMITS, tmp_path / "trial")
+    assert not result.feasible
+    assert result.violations["sat_margin"] > 0
+    corner, value, _ = optimise.worst(result.figures["sat_margin"], BOUNDS["sat_margin"])
+    assert value < 0, (corner, value)
+
+
+# the search itself
+
+@needs_ngspice
+def test_twenty_trials_on_one_worker(tmp_path):
+    study = optimise.search(trials=20, seed=3, jobs=1, folder=tmp_path / "search", limits_path=ROOT / optimise.LIMITS,
+                            hand_path=ROOT / optimise.HAND)
+    assert len(study.trials) == 20
+    assert (tmp_path / "search/tia.journal").is_file()
+    first = study.trials[0]
+    assert first.params == optimise.hand_params(HAND)
+    for trial in study.trials:
+        assert trial.constraints, trial.number
+    winner = optimise.best(study)
+    if winner is not None:
+        assert all(value <= 0 for value in winner.constraints.values())
+
+
+def test_search_refuses_a_count_of_zero(tmp_path):
+    with pytest.raises(NipsizerError, match="must both be 1 or more"):
+        optimise.search(trials=0, folder=tmp_path)
