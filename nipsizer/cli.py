@@ -13,6 +13,7 @@ def main(argv=None):
     netlist.add_argument("-o", "--output", default="cells/tia.spice")
     netlist.add_argument("--bias", default="cells/tia_bias.spice")
     netlist.add_argument("--vgs", help="also write the gate-source bench here")
+    netlist.add_argument("--command", dest="recorded", help="the command that the header lines record (default this command line)")
 
     layout = commands.add_parser("layout", help="draw the layout of a design point with KLayout")
     layout.add_argument("design")
@@ -79,7 +80,7 @@ def main(argv=None):
             command = f"nipsizer netlist {args.design} -o {args.output} --bias {args.bias}"
             if args.vgs:
                 command += f" --vgs {args.vgs}"
-            netlist_module.main(args.design, args.output, args.bias, command, args.vgs)
+            netlist_module.main(args.design, args.output, args.bias, args.recorded or command, args.vgs)
         elif args.command == "layout":
             from nipsizer import layout as layout_module
             layout_module.main(args.design, args.output, args.limits)

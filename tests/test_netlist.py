@@ -1,5 +1,7 @@
+import pytest
+
 from conftest import ROOT
-from nipsizer import design, netlist
+from nipsizer import NipsizerError, design, netlist
 
 # the command that 'make netlist' runs, which the header line records
 COMMAND = "nipsizer netlist designs/tia_hand.json -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp"
@@ -27,3 +29,37 @@ def test_sizes_are_written_in_full():
     text = netlist.write(point, COMMAND)
     assert "xm1 in nbias vss vss sg13_lv_nmos w=123.45u l=2u ng=6" in text
     assert "rppd w=0.5u l=15.48u" in text
+
+
+def test_committed_netlist_has_prefixed_sizes():
+    netlist.check_sizes((ROOT / "cells/tia.spice").read_text(), "cells/tia.spice")
+
+
+@pytest.mark.parametrize("line", [
+    "xm1 d g s b sg13_lv_nmos w=10u l=0.13u ng=1",
+    "xm1 d g s b sg13_lv_nmos w=0.3n l=5p ng=12",
+    "xcc top bottom cap_cmim w=7u l=0.007m",
+    ".param w=10 l=3",
+    "* xm1 d g s b sg13_lv_nmos w=10",
+])
+def test_sizes_with_a_prefix_pass(line):
+    netlist.check_sizes(line, "standin")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("xm1 d g s b sg13_lv_nmos w=10 l=1u ng=1", "w=10 is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=0.5 ng=1", "l=0.5 is not a number with a unit prefix"),
+    ("XM1 d g s b sg13_lv_nmos W=1e-05 L=1u NG=1", "W=1e-05 is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w='10u' l=1u ng=1", "w='10u' is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w=10U l=1u ng=1", "w=10U is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w=10meg l=1u ng=1", "w=10meg is not a number with a unit prefix"),
+    ("xr_0 a b vss rppd w=0.5u l=", "l= is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=0", "ng=0 is not a whole number of fingers"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=2.0", "ng=2.0 is not a whole number of fingers"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=1 m=1", "m=1 is given"),
+    ("xpair a b c d e f tia_pair m=2", "m=2 is given"),
+])
+def test_sizes_without_a_prefix_are_refused(line, message):
+    text = f"* standin\n\n{line}\n"
+    with pytest.raises(NipsizerError, match=f"standin: line 3 .*{message}"):
+        netlist.check_sizes(text, "standin")
