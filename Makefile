@@ -4,13 +4,19 @@ export PDK_ROOT
 DESIGN = designs/tia_hand.json
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
+HDL21_BASE = python3
+HDL21_PYTHON = .venv-hdl21/bin/python
+HDL21_VENV = .venv-hdl21/.installed
 
-.PHONY: all venv netlist layout signoff vgs-check tables test clean
+# the header line records this command, so both writers give the same file
+NETLIST_COMMAND = make netlist DESIGN=$(DESIGN)
+
+.PHONY: all venv venv-hdl21 netlist netlist-hdl21 layout signoff vgs-check tables test clean
 
 # each study in studies/ brings its own target
 -include studies/*/study.mk
 
-all: venv netlist layout signoff
+all: venv venv-hdl21 netlist layout signoff
 
 venv: $(VENV)
 
@@ -19,16 +25,36 @@ $(VENV): pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# hdl21 pins its own pydantic, so it lives in a second environment; it needs python 3.12 or older
+venv-hdl21: $(HDL21_VENV)
+
+$(HDL21_VENV): nipsizer/generators/requirements.txt
+	$(HDL21_BASE) -m venv .venv-hdl21
+	$(HDL21_PYTHON) -m pip install --quiet -r nipsizer/generators/requirements.txt
+	touch $@
+
+# cells/tia.spice comes from Hdl21 when .venv-hdl21 is there, and from the plain writer otherwise
 netlist: $(VENV)
 	$(PYTHON) -m nipsizer mismatch-rows --limits signoff/tia.limits.toml -o signoff/parts/tia_mismatch.toml
-	$(PYTHON) -m nipsizer netlist $(DESIGN) -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp
+	$(PYTHON) -m nipsizer netlist $(DESIGN) -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp --command '$(NETLIST_COMMAND)'
+	@if [ -f $(HDL21_VENV) ]; then \
+		echo "$(HDL21_PYTHON) -m nipsizer.generators.tia $(DESIGN) -o cells/tia.spice --command '$(NETLIST_COMMAND)'"; \
+		$(HDL21_PYTHON) -m nipsizer.generators.tia $(DESIGN) -o cells/tia.spice --command '$(NETLIST_COMMAND)'; \
+	else \
+		echo "netlist: no .venv-hdl21, so cells/tia.spice is the plain writer's"; \
+	fi
+
+# the rebuilt check of the sign-off compares this with cells/tia.spice
+netlist-hdl21: $(HDL21_VENV)
+	mkdir -p build/cells
+	$(HDL21_PYTHON) -m nipsizer.generators.tia $(DESIGN) -o build/cells/tia.spice --command '$(NETLIST_COMMAND)'
 
 layout: build/gds/tia.gds
 
 build/gds/tia.gds: $(VENV) $(DESIGN) signoff/tia.limits.toml $(wildcard nipsizer/*.py nipsizer/layout/*.py)
 	$(PYTHON) -m nipsizer layout $(DESIGN) -o $@
 
-signoff: netlist layout
+signoff: netlist netlist-hdl21 layout
 	signoff run signoff/tia.toml
 
 vgs-check: $(VENV) layout
@@ -38,9 +64,9 @@ vgs-check: $(VENV) layout
 tables: $(VENV)
 	$(PYTHON) -m nipsizer tables --limits signoff/tia.limits.toml -o build/tables $(if $(JOBS),--jobs $(JOBS))
 
-test: $(VENV)
+test: $(VENV) $(HDL21_VENV)
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/sim build/signoff build/studies build/tables build/benchmarks .pytest_cache
+	rm -rf build/cells build/gds build/sim build/signoff build/studies build/tables build/benchmarks .pytest_cache
 	find nipsizer tests studies -name __pycache__ -type d -prune -exec rm -rf {} +

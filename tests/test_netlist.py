@@ -3,8 +3,8 @@ import pytest
 from conftest import ROOT
 from nipsizer import NipsizerError, design, netlist
 
-# the command that 'make netlist' runs, which the header line records
-COMMAND = "nipsizer netlist designs/tia_hand.json -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp"
+# the header lines record this, whichever writer made the cell netlist
+COMMAND = "make netlist DESIGN=designs/tia_hand.json"
 
 
 def test_finger_counts_match_design_point():
