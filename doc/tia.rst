@@ -3,7 +3,7 @@ Transimpedance amplifier
 
 The TIA converts the electrode current of one array row into a voltage for the row's lock-in channel. The input current enters the source of the common-gate device M2, and its drain current develops the output across the load resistor R (32 kOhm nominal, rppd) to vdd. A two-stage regulation amplifier compares the input node with vref and drives the gate of M2, so the input node is held at vref and the input resistance of the common-gate stage is divided by the loop gain. M1 sinks the standing current of M2. A PMOS bleed (M13) feeds about half of that current into the output node, so M2 carries about 25 uA while R carries about 13 uA. Every current is mirrored from the reference on ibias. The topology follows the thesis "CMOS Electrochemical Camera for Biological Cell Impedance Imaging" (section 2.2) with the changes that the 1.2 V supply forces.
 
-The cell is sized by hand in designs/tia_hand.json, whose notes give the reason for each size. ``make netlist`` writes cells/tia.spice from it, and ``make layout`` draws build/gds/tia.gds with KLayout and the SG13_dev PCells.
+The cell is sized by hand in designs/tia_hand.json, whose notes give the reason for each size. ``make netlist`` writes cells/tia.spice from it, and ``make layout`` draws build/gds/tia.gds with KLayout and the SG13_dev PCells. The netlist is written through Hdl21 when its environment is installed and by nipsizer's plain writer otherwise. Both give the same text, so its header line names ``make netlist`` rather than either writer, and the sign-off compares the committed netlist with the one that Hdl21 rebuilds.
 
 Ports
 -----

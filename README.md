@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands build and check everything
     make
     make test
 
-`make` creates the Python environment, writes the netlists, draws the layout and runs `signoff run signoff/tia.toml`. `make test` runs the unit tests. The cell is signed off only when the last line that signoff prints is `SIGNOFF PASS`. Items that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+`make` creates the two Python environments, writes the netlists, draws the layout and runs `signoff run signoff/tia.toml`. `make test` runs the unit tests. The cell is signed off only when the last line that signoff prints is `SIGNOFF PASS`. Items that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
 The circuit, its layout and its results are described in `doc/tia.rst`, and the findings of the design reviews in `doc/design_review.rst`.
 
@@ -18,6 +18,7 @@ The circuit, its layout and its results are described in `doc/tia.rst`, and the 
 | Tool | Use |
 |---|---|
 | Python 3.11 or later, with venv | nipsizer and its tests |
+| Python 3.11 or 3.12 | the Hdl21 netlist writer, in its own environment |
 | ngspice | simulation of the benches |
 | KLayout, with its klayout Python module | layout and DRC |
 | Magic | extraction |
@@ -25,31 +26,36 @@ The circuit, its layout and its results are described in `doc/tia.rst`, and the 
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
 | signoff | the sign-off command installed on the machine |
 
-The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed from PyPI into `.venv`.
+The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed from PyPI into `.venv`. Hdl21 and ihp-hdl21 pin their own pydantic, so they are installed into a second environment, `.venv-hdl21`, at the versions listed in `nipsizer/generators/requirements.txt` (both 7.0.0). It is made with `python3` (3.11 on the CI machine), and hdl21 7.0.0 does not install on Python 3.13 or later, so on such a machine `make HDL21_BASE=python3.12 venv-hdl21` names another interpreter.
 
 ## Make targets
 
 | Target | Result |
 |---|---|
-| `all` (default) | `venv`, `netlist`, `layout` and `signoff`, in that order |
+| `all` (default) | `venv`, `venv-hdl21`, `netlist`, `layout` and `signoff`, in that order |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
-| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file |
+| `venv-hdl21` | `.venv-hdl21` with the pinned Hdl21 packages |
+| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file. The cell netlist is written by Hdl21 when `.venv-hdl21` exists, and by the plain writer otherwise |
+| `netlist-hdl21` | `build/cells/tia.spice` from `designs/tia_hand.json` through Hdl21, which the sign-off compares with `cells/tia.spice` |
 | `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
-| `signoff` | `netlist` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
+| `signoff` | `netlist`, `netlist-hdl21` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
 | `tables` | the gm/ID and resistor tables of every corner of `signoff/tia.limits.toml` in `build/tables/`, with one deck per core at a time or `JOBS` decks when given |
-| `test` | the tests in `tests/` and `studies/` |
+| `test` | both environments, then the tests in `tests/` and `studies/` |
 | `study-NAME` | the study in `studies/NAME`, which writes its results file there (not run in CI) |
 | `clean` | removes the layout, simulation and sign-off outputs under `build/` |
 
 The committed netlists, the gate-source bench and the mismatch rows must equal what `make netlist` writes, and tests check this.
+
+The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writes it from the element list, and the generator in `nipsizer/generators/tia.py` builds the pair and the cell as Hdl21 modules from the same design point, option table and net table, with the kit devices of ihp-hdl21. Both must give the same file byte for byte, so the header lines record `make netlist DESIGN=designs/tia_hand.json` rather than the writer's own command. The Hdl21 writer gives every size a unit prefix, because ihp-hdl21 writes a bare number as it is and ngspice would read it in metres, and both writers refuse a netlist with a size without a prefix, a fractional finger count or an `m=`. `tests/test_generators.py` holds the two writers equal on `designs/tia_hand.json` and on the design points in `tests/cases/`. It fails when `.venv-hdl21` is missing, unless `NIPSIZER_SKIP_HDL21=1` is set, which only a developer without the environment should do.
 
 ## Commands
 
 | Command | Action |
 |---|---|
 | `nipsizer check DESIGN` | reads a design point and prints its gate and resistor area |
-| `nipsizer netlist DESIGN [-o FILE] [--bias FILE] [--vgs FILE]` | writes the cell netlist, the bench include (sources, line and load capacitance, a copy of R) and the gate-source bench |
+| `nipsizer netlist DESIGN [-o FILE] [--bias FILE] [--vgs FILE] [--command TEXT]` | writes the cell netlist, the bench include (sources, line and load capacitance, a copy of R) and the gate-source bench, with TEXT in their header lines when given |
+| `.venv-hdl21/bin/python -m nipsizer.generators.tia DESIGN [-o FILE] [--command TEXT]` | writes the cell netlist through Hdl21 |
 | `nipsizer layout DESIGN [-o FILE]` | draws the layout with KLayout and the SG13_dev PCells, and refuses a cell wider than the width row allows |
 | `nipsizer mismatch-rows [--limits FILE] [-o FILE]` | writes the project's mismatch rows at the corners of the limits file |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
@@ -77,4 +83,4 @@ A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias
 
 ## Continuous integration
 
-`.ci/run` checks that ngspice, klayout, magic, netgen and signoff are on the path, creates the environment, runs the tests, writes the netlists and the layout, and then runs every sign-off configuration in `signoff/`. It runs with an empty `HOME` and no input, installs python3-venv only when `python3 -m venv` does not work, and prints the time of each step. It stops at the first failed step before sign-off. Every sign-off configuration is run even when one fails, followed by `make vgs-check`, and a run fails when it exits non-zero or its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The script ends by printing `signoff/pending`.
+`.ci/run` checks that ngspice, klayout, magic, netgen and signoff are on the path, creates both environments, runs the tests, writes the netlists, the Hdl21 netlist in `build/cells/` and the layout, and then runs every sign-off configuration in `signoff/`. It runs with an empty `HOME` and no input, installs python3-venv only when `python3 -m venv` does not work, and prints the time of each step. It stops at the first failed step before sign-off. Every sign-off configuration is run even when one fails, followed by `make vgs-check`, and a run fails when it exits non-zero or its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The script ends by printing `signoff/pending`.
