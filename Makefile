@@ -33,16 +33,10 @@ $(HDL21_VENV): nipsizer/generators/requirements.txt
 	$(HDL21_PYTHON) -m pip install --quiet -r nipsizer/generators/requirements.txt
 	touch $@
 
-# cells/tia.spice comes from Hdl21 when .venv-hdl21 is there, and from the plain writer otherwise
+# cells/tia.spice comes from the plain writer, so that the rebuilt check sets Hdl21's netlist beside it
 netlist: $(VENV)
 	$(PYTHON) -m nipsizer mismatch-rows --limits signoff/tia.limits.toml -o signoff/parts/tia_mismatch.toml
 	$(PYTHON) -m nipsizer netlist $(DESIGN) -o cells/tia.spice --bias cells/tia_bias.spice --vgs benches/vgs.sp --command '$(NETLIST_COMMAND)'
-	@if [ -f $(HDL21_VENV) ]; then \
-		echo "$(HDL21_PYTHON) -m nipsizer.generators.tia $(DESIGN) -o cells/tia.spice --command '$(NETLIST_COMMAND)'"; \
-		$(HDL21_PYTHON) -m nipsizer.generators.tia $(DESIGN) -o cells/tia.spice --command '$(NETLIST_COMMAND)'; \
-	else \
-		echo "netlist: no .venv-hdl21, so cells/tia.spice is the plain writer's"; \
-	fi
 
 # the rebuilt check of the sign-off compares this with cells/tia.spice
 netlist-hdl21: $(HDL21_VENV)

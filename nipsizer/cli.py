@@ -176,7 +176,7 @@ def size_cell(args):
         print(f"nipsizer: no feasible trial in {len(study.trials)}{detail}", file=sys.stderr)
         return 1
 
-    winner = optimise.winner_point(trial, command, args.seed, len(study.trials), args.study)
+    winner = optimise.winner_point(study, trial, command, args.seed)
     hand = json.loads(Path(args.hand).read_text())
     text, _ = optimise.report(spec.load(args.limits), {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")

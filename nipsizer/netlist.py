@@ -194,13 +194,14 @@ def write_vgs_bench(point, command):
 
 
 # lower case only, because spice reads M as milli, and vlsirtools writes it for mega
-SIZE = re.compile(r"[0-9]+(\.[0-9]+)?[fpnum]")
+# both writers give every size in um, so any other prefix is a slip of scale
+SIZE = re.compile(r"[0-9]+(\.[0-9]+)?u")
 
 
 def check_sizes(text, source):
-    """Refuse an instance with a size that has no unit prefix, a finger count that is not a whole number, or an m=."""
+    """Refuse an instance with a size that is not in um, a finger count that is not a whole number, or an m=."""
     for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
+        words = re.sub(r"\s*=\s*", "=", line).split()
         if not words or not words[0].lower().startswith("x"):
             continue
         where = f"{source}: line {number} ({words[0]})"
@@ -210,8 +211,8 @@ def check_sizes(text, source):
             if not equals:
                 continue
             if key in ("w", "l") and not SIZE.fullmatch(value):
-                raise NipsizerError(f"{where}: {word} is not a number with a unit prefix such as u, "
-                                    "and ngspice reads a bare size in metres")
+                raise NipsizerError(f"{where}: {word} is not a number in um, and ngspice reads a bare size "
+                                    "in metres")
             if key == "ng" and not (value.isdigit() and int(value) >= 1):
                 raise NipsizerError(f"{where}: {word} is not a whole number of fingers")
             if key == "m":

@@ -11,7 +11,8 @@ from pathlib import Path
 from nipsizer import NipsizerError, bench, design, files, gmid, netlist, spec
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = "signoff/tia.limits.toml"
+# the configuration, so that the crossings are searched beside the corners of the limits file
+LIMITS = "signoff/tia.toml"
 HAND = "designs/tia_hand.json"
 WINNER = "designs/tia.json"
 FOLDER = "build/search"
@@ -20,24 +21,22 @@ SEED = 7
 TRIALS = 300
 JOBS = 1
 
-# search space
+# search space; each transistor is searched in a window around the hand-sized point
 LENGTHS_UM = (0.13, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+LENGTH_STEPS = 2
 FINGER_UM = (0.3, 10.0, 0.05)
-FINGERS_MAX = 12
+FINGER_FACTOR = 2.0
+FINGERS_MAX = 18
 VREF_V = (design.VREF_RANGE[0], design.VREF_RANGE[1], 0.01)
-IBIAS_UA = (design.IBIAS_RANGE_UA[0], design.IBIAS_RANGE_UA[1], 0.25)
+IBIAS_UA = (2.0, 6.0, 0.25)
 R_WIDTH_UM = (0.5, 2.0, 0.05)
 R_SEGMENTS = (1, 8)
 RZ_LENGTH_UM = (2.0, 20.0, 0.5)
 RZ_SEGMENTS = (1, 4)
 CC_SIDE_UM = (7.0, 16.0, 0.25)
 
-# devices that share one size, as a matched pair or a load
-GROUPS = {"m3": ("m3", "m4"), "m5": ("m5", "m6")}
-
-# mirrors drawn from one unit finger each, with a finger count of their own; m9 copies m8 at equal current
-MIRRORS = {"n": ("m8", "m9", "m1"), "p": ("m10", "m7", "m12", "m13")}
-SAME_COUNT = {"m9": "m8"}
+# devices that share one size, as a matched pair, a load, or a mirror and its copy at equal current
+GROUPS = {"m3": ("m3", "m4"), "m5": ("m5", "m6"), "m8": ("m8", "m9")}
 
 # built values of each option; the others are not in the generator yet
 BUILT_OPTIONS = {"amplifier": ("two_stage",), "bleed": ("on", "off"), "cascode": ("off",)}
@@ -66,9 +65,9 @@ class Bound:
     params: dict = field(default_factory=dict)
 
     def violation(self, value):
-        """Zero or less when met, scaled so that one unit is one scale past the bound."""
+        """Zero or less when met, scaled so that one unit is one scale past the bound; no figure is an endless miss."""
         if value is None or not math.isfinite(value):
-            return 1.0
+            return math.inf
         return max(self.low - value, value - self.high) / self.scale
 
 
@@ -123,6 +122,20 @@ def _float(trial, name, low, high, step):
     return round(trial.suggest_float(name, low, high, step=step), 4)
 
 
+def window(hand, name):
+    """(length indices, finger widths, finger counts) that a transistor is searched over."""
+    step = FINGER_UM[2]
+    device = hand["transistors"].get(name)
+    if device is None:
+        return (0, len(LENGTHS_UM) - 1), FINGER_UM, (1, FINGERS_MAX)
+    index = LENGTHS_UM.index(device["l"])
+    finger = device["w"] / device["ng"]
+    low = max(FINGER_UM[0], math.floor(finger / FINGER_FACTOR / step + 1e-9) * step)
+    high = min(FINGER_UM[1], math.ceil(finger * FINGER_FACTOR / step - 1e-9) * step)
+    return ((max(0, index - LENGTH_STEPS), min(len(LENGTHS_UM) - 1, index + LENGTH_STEPS)),
+            (round(low, 4), round(high, 4), step), (max(1, device["ng"] // 2), min(FINGERS_MAX, 2 * device["ng"])))
+
+
 def propose(trial, hand, resistance):
     """A design point dict from the trial's choices; R is held at its nominal value by the segment length."""
     data = {"cell": hand["cell"], "kit": hand["kit"]}
@@ -130,25 +143,14 @@ def propose(trial, hand, resistance):
     data["vref"] = _float(trial, "vref", *VREF_V)
     data["ibias_ua"] = _float(trial, "ibias_ua", *IBIAS_UA)
 
-    needed = design.Design.needed_for(data["options"])
-    units, sizes = {}, {}
-    for name in needed:
-        mirror = next((group for group, members in MIRRORS.items() if name in members), None)
+    sizes = {}
+    for name in design.Design.needed_for(data["options"]):
         leader = next((first for first, members in GROUPS.items() if name in members), name)
-        if mirror:
-            if mirror not in units:
-                units[mirror] = (LENGTHS_UM[trial.suggest_int(f"{mirror}_l", 0, len(LENGTHS_UM) - 1)],
-                                 _float(trial, f"{mirror}_wf", *FINGER_UM))
-            length, finger = units[mirror]
-            counter = SAME_COUNT.get(name, name)
-            if counter not in sizes:
-                sizes[counter] = trial.suggest_int(f"{counter}_ng", 1, FINGERS_MAX)
-            count = sizes[counter]
-        else:
-            if leader not in sizes:
-                sizes[leader] = (LENGTHS_UM[trial.suggest_int(f"{leader}_l", 0, len(LENGTHS_UM) - 1)],
-                                 _float(trial, f"{leader}_wf", *FINGER_UM), trial.suggest_int(f"{leader}_ng", 1, FINGERS_MAX))
-            length, finger, count = sizes[leader]
+        if leader not in sizes:
+            lengths, fingers, counts = window(hand, leader)
+            sizes[leader] = (LENGTHS_UM[trial.suggest_int(f"{leader}_l", *lengths)],
+                             _float(trial, f"{leader}_wf", *fingers), trial.suggest_int(f"{leader}_ng", *counts))
+        length, finger, count = sizes[leader]
         data.setdefault("transistors", {})[name] = {"type": hand["transistors"][name]["type"],
                                                    "w": round(finger * count, 4), "l": length, "ng": count}
 
@@ -181,34 +183,17 @@ def segment_length(resistance, kind, width, target_ohm):
     return round((low + high) / 2, 2)
 
 
-def _nearest(values, value):
-    return min(range(len(values)), key=lambda index: (abs(values[index] - value), index))
-
-
 def hand_params(hand):
-    """The trial parameters nearest the hand-sized point, for enqueueing it first.
-
-    A mirror takes the length and finger of its reference (m8, m10) and the finger count that gives the
-    reference's current ratio, so a point whose mirrors break the unit-finger rule comes back changed.
-    """
-    devices = hand["transistors"]
+    """The trial parameters of the hand-sized point, for enqueueing it first."""
     params = {name: hand["options"][name] for name in BUILT_OPTIONS}
     params["vref"] = hand["vref"]
     params["ibias_ua"] = hand["ibias_ua"]
-    for mirror, members in MIRRORS.items():
-        reference = devices[members[0]]
-        params[f"{mirror}_l"] = _nearest(LENGTHS_UM, reference["l"])
-        params[f"{mirror}_wf"] = round(reference["w"] / reference["ng"], 4)
-        unit = reference["w"] / reference["ng"] / reference["l"]
-        for name in members:
-            if name in devices and name not in SAME_COUNT:
-                ratio = devices[name]["w"] / devices[name]["l"] / unit
-                params[f"{name}_ng"] = min(FINGERS_MAX, max(1, round(ratio)))
-    mirrored = {name for members in MIRRORS.values() for name in members}
-    for name, device in devices.items():
-        if name in mirrored or any(name in members and name != leader for leader, members in GROUPS.items()):
+    for name, device in hand["transistors"].items():
+        if any(name in members and name != leader for leader, members in GROUPS.items()):
             continue
-        params[f"{name}_l"] = _nearest(LENGTHS_UM, device["l"])
+        if device["l"] not in LENGTHS_UM:
+            raise NipsizerError(f"length {device['l']} um of {name} is not among the search's lengths")
+        params[f"{name}_l"] = LENGTHS_UM.index(device["l"])
         params[f"{name}_wf"] = round(device["w"] / device["ng"], 4)
         params[f"{name}_ng"] = device["ng"]
     r = hand["resistors"]["r"]
@@ -293,8 +278,8 @@ def evaluate(data, limits, folder, stop_early=True, keep=False):
             violations[bound.name] = bound.violation(estimate)
     if stop_early and violations:
         shutil.rmtree(folder, ignore_errors=True)
-        return Result(point.area_um2(), figures, {bound.name: violations.get(bound.name, 1.0) for bound in constraints},
-                      False)
+        return Result(point.area_um2(), figures,
+                      {bound.name: violations.get(bound.name, math.inf) for bound in constraints}, False)
 
     try:
         for bench_name in ORDER:
@@ -324,7 +309,7 @@ def evaluate(data, limits, folder, stop_early=True, keep=False):
             shutil.rmtree(folder, ignore_errors=True)
     complete = all(bound.name in violations for bound in constraints)
     for bound in constraints:
-        violations.setdefault(bound.name, 1.0)
+        violations.setdefault(bound.name, math.inf)
     return Result(point.area_um2(), figures, violations, complete)
 
 
@@ -334,6 +319,8 @@ def _run(bench_name, params, corner, folder, point, netlists, wanted):
         if bench_name == "op":
             values = bench.simulate(ROOT / "benches/op.sp", corner, folder, point.cell, netlists, params, ["idd_ua"])
             found = _sat_margins()((folder / "run.log").read_text(errors="replace"))
+            if not found or not all(math.isfinite(margin) for margin, _ in found):
+                return {}
             values["sat_margin_mv"] = min(margin for margin, _ in found) * 1e3
             return values
         return bench.simulate(ROOT / f"benches/{bench_name}.sp", corner, folder, point.cell, netlists, params,
@@ -343,6 +330,13 @@ def _run(bench_name, params, corner, folder, point, netlists, wanted):
 
 
 # study
+
+def squash(violation):
+    """A violation mapped into (0, 1), a bound not reached to 1, and a bound met left as it is."""
+    if violation == math.inf:
+        return 1.0
+    return violation / (1 + violation) if violation > 0 else violation
+
 
 def storage_for(storage, folder, study):
     """An RDB URL as given, or the journal file of the study under the folder."""
@@ -371,7 +365,8 @@ def objective(limits_path, hand, folder):
     def run(trial):
         import optuna
 
-        # a bound that was not reached counts as violated by one unit, so a trial ranks by how far it got
+        # a violation is squashed below one unit and a bound that was not reached counts as one unit,
+        # so that a trial ranks by how far through the benches it got before by how far it missed
         names = [bound.name for bound in bounds(limits)]
         try:
             data = propose(trial, hand, resistance)
@@ -382,7 +377,7 @@ def objective(limits_path, hand, folder):
             trial.set_user_attr("refused", str(error))
             raise optuna.TrialPruned(str(error)) from None
         for name in names:
-            trial.set_constraint(name, result.violations[name])
+            trial.set_constraint(name, squash(result.violations[name]))
         trial.set_user_attr("figures", result.figures)
         trial.set_user_attr("design", data)
         trial.set_user_attr("feasible", result.feasible)
@@ -420,6 +415,7 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
     study = optuna.create_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
                                 sampler=sampler(seed, kind), direction="minimize", load_if_exists=True)
     if not study.trials:
+        study.set_user_attr("commit", commit())
         study.enqueue_trial(hand_params(hand))
 
     shares = [trials // jobs + (1 if index < trials % jobs else 0) for index in range(jobs)]
@@ -454,11 +450,13 @@ def commit():
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
-def winner_point(trial, command, seed, trials, study_name):
+def winner_point(study, trial, command, seed):
+    """The winning design point, with the command, seed, trial count and commit that made it."""
     data = dict(trial.user_attrs["design"])
-    data["made_by"] = (f"'{command}' (optuna TPE, seed {seed}, {trials} trials, study {study_name}, trial "
-                       f"{trial.number}) at commit {commit()}; the least gate and resistor area that met every "
-                       f"binding row at the five corners on the schematic netlist, with the constraints of DR-3")
+    data["made_by"] = (f"'{command}' (optuna TPE, seed {seed}, {len(study.trials)} trials, study {study.study_name}, "
+                       f"trial {trial.number}), started at commit {study.user_attrs.get('commit', 'unknown')}; "
+                       f"the least gate and resistor area that met every binding row at the five corners on the "
+                       f"schematic netlist, with the constraints of DR-3 and the allowances of the search")
     return data
 
 

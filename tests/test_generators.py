@@ -88,11 +88,11 @@ REFUSED = """
 
 
 @pytest.mark.parametrize("change, message", [
-    ("tia.size = lambda value: value", "(xm3): w=10 is not a number with a unit prefix"),
-    ("tia.size = lambda value: h.Prefixed(number=value)", "(xm3): w=10 is not a number with a unit prefix"),
-    ("tia.size = lambda value: h.Literal(f'{value}e-6')", "(xm3): w=10.0e-6 is not a number with a unit prefix"),
+    ("tia.size = lambda value: value", "(xm3): w=10 is not a number in um"),
+    ("tia.size = lambda value: h.Prefixed(number=value)", "(xm3): w=10 is not a number in um"),
+    ("tia.size = lambda value: h.Literal(f'{value}e-6')", "(xm3): w=10.0e-6 is not a number in um"),
     ("kit = ihp_hdl21.IhpMosParams; ihp_hdl21.IhpMosParams = lambda **sizes: kit(ng=sizes['ng'])",
-     "(xm3): w=0.35 is not a number with a unit prefix"),
+     "(xm3): w=0.35 is not a number in um"),
     ("kit = ihp_hdl21.IhpResParams; ihp_hdl21.IhpResParams = lambda **sizes: kit(m=2, **sizes)",
      "xr_0: m=2, but repeated devices must be separate instances"),
 ], ids=["bare_float", "unit_prefixed", "metres_literal", "kit_default", "multiplier"])

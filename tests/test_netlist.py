@@ -37,8 +37,8 @@ def test_committed_netlist_has_prefixed_sizes():
 
 @pytest.mark.parametrize("line", [
     "xm1 d g s b sg13_lv_nmos w=10u l=0.13u ng=1",
-    "xm1 d g s b sg13_lv_nmos w=0.3n l=5p ng=12",
-    "xcc top bottom cap_cmim w=7u l=0.007m",
+    "xm1 d g s b sg13_lv_nmos w = 0.3u l =5u ng= 12",
+    "xcc top bottom cap_cmim w=7u l=7.25u",
     ".param w=10 l=3",
     "* xm1 d g s b sg13_lv_nmos w=10",
 ])
@@ -47,13 +47,16 @@ def test_sizes_with_a_prefix_pass(line):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("xm1 d g s b sg13_lv_nmos w=10 l=1u ng=1", "w=10 is not a number with a unit prefix"),
-    ("xm1 d g s b sg13_lv_nmos w=10u l=0.5 ng=1", "l=0.5 is not a number with a unit prefix"),
-    ("XM1 d g s b sg13_lv_nmos W=1e-05 L=1u NG=1", "W=1e-05 is not a number with a unit prefix"),
-    ("xm1 d g s b sg13_lv_nmos w='10u' l=1u ng=1", "w='10u' is not a number with a unit prefix"),
-    ("xm1 d g s b sg13_lv_nmos w=10U l=1u ng=1", "w=10U is not a number with a unit prefix"),
-    ("xm1 d g s b sg13_lv_nmos w=10meg l=1u ng=1", "w=10meg is not a number with a unit prefix"),
-    ("xr_0 a b vss rppd w=0.5u l=", "l= is not a number with a unit prefix"),
+    ("xm1 d g s b sg13_lv_nmos w=10 l=1u ng=1", "w=10 is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=0.5 ng=1", "l=0.5 is not a number in um"),
+    ("XM1 d g s b sg13_lv_nmos W=1e-05 L=1u NG=1", "W=1e-05 is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w='10u' l=1u ng=1", "w='10u' is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=10U l=1u ng=1", "w=10U is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=10meg l=1u ng=1", "w=10meg is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=20m l=1u ng=1", "w=20m is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=5n ng=1", "l=5n is not a number in um"),
+    ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=1 m = 2", "m=2 is given"),
+    ("xr_0 a b vss rppd w=0.5u l=", "l= is not a number in um"),
     ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=0", "ng=0 is not a whole number of fingers"),
     ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=2.0", "ng=2.0 is not a whole number of fingers"),
     ("xm1 d g s b sg13_lv_nmos w=10u l=1u ng=1 m=1", "m=1 is given"),

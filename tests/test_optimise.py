@@ -42,7 +42,19 @@ def test_dr3_bounds():
 
 @pytest.mark.parametrize("value", [None, math.nan, math.inf])
 def test_missing_figure_violates(value):
-    assert BOUNDS["rin"].violation(value) > 0
+    assert BOUNDS["rin"].violation(value) == math.inf
+
+
+def test_missing_figure_ranks_behind_a_large_miss():
+    # a crashed bench must not look closer to feasible than one that ran and missed by far
+    large = optimise.squash(BOUNDS["rin"].violation(437.0))
+    assert large < optimise.squash(BOUNDS["rin"].violation(None)) == 1.0
+
+
+def test_non_finite_margin_fails_the_op_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(optimise, "_sat_margins", lambda: lambda text: [(0.3, "m2"), (math.nan, "m1")])
+    monkeypatch.setattr(bench, "simulate", lambda *args, **kwargs: {"idd_ua": 50.0})
+    assert optimise._run("op", {}, spec.corner(LIMITS, "tt"), tmp_path, design.Design(HAND), {}, ["idd_ua"]) == {}
 
 
 # worst corner
@@ -123,12 +135,6 @@ def test_enqueued_hand_point_comes_back(resistance):
     for key in ("made_by", "notes"):
         expected.pop(key)
     got_r, want_r = data["resistors"]["r"].pop("l"), expected["resistors"]["r"].pop("l")
-
-    # m1 and m13 break the unit-finger rule, so they come back as whole fingers of m8 and m10
-    assert data["transistors"].pop("m1") == {"type": "nmos", "w": 16.5, "l": 4.0, "ng": 6}
-    assert data["transistors"].pop("m13") == {"type": "pmos", "w": 29.7, "l": 3.0, "ng": 3}
-    for name in ("m1", "m13"):
-        expected["transistors"].pop(name)
     assert data == expected
 
     # the segment length comes from the table, so it lands near the hand point's 15.48 um
@@ -150,6 +156,15 @@ def test_segment_length_out_of_the_table(resistance):
 def test_width_estimate_of_the_hand_point():
     # four fingers of m1 and of m13 at L = 4 um give the widest rows, 4 * 4.7 + 0.44 = 19.24 um as drawn
     assert optimise.estimated_width(design.Design(HAND)) == pytest.approx(19.24)
+
+
+def test_windows_hold_the_hand_point():
+    for name, device in HAND["transistors"].items():
+        (first, last), (low, high, step), (fewest, most) = optimise.window(HAND, name)
+        assert first <= optimise.LENGTHS_UM.index(device["l"]) <= last
+        finger = device["w"] / device["ng"]
+        assert low <= finger <= high and abs((finger - low) / step - round((finger - low) / step)) < 1e-6
+        assert fewest <= device["ng"] <= most
 
 
 def test_row_too_wide_is_refused_before_any_run(tmp_path, monkeypatch):
@@ -208,3 +223,38 @@ def test_twenty_trials_on_one_worker(tmp_path):
 def test_search_refuses_a_count_of_zero(tmp_path):
     with pytest.raises(NipsizerError, match="must both be 1 or more"):
         optimise.search(trials=0, folder=tmp_path)
+
+
+# winner
+
+def trial(value, feasible, constraints):
+    import optuna
+
+    return optuna.trial.create_trial(value=value, user_attrs={"feasible": feasible, "design": HAND},
+                                     constraints=constraints)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_best_is_the_least_feasible_area(order):
+    import optuna
+
+    trials = [trial(300.0, False, {"rin": 0.2}), trial(500.0, True, {"rin": -0.1}), trial(400.0, True, {"rin": -0.2}),
+              trial(350.0, True, {"rin": 0.01})]
+    study = optuna.create_study()
+    for index in order:
+        study.add_trial(trials[index])
+    assert optimise.best(study).value == 400.0
+
+
+def test_no_feasible_trial_gives_no_winner():
+    import optuna
+
+    study = optuna.create_study()
+    study.add_trial(trial(300.0, False, {"rin": 0.2}))
+    study.add_trial(trial(200.0, True, {"rin": 0.0, "width": 0.5}))
+    assert optimise.best(study) is None
+
+
+def test_squash_keeps_order_and_sign():
+    assert optimise.squash(-0.3) == -0.3 and optimise.squash(0.0) == 0.0
+    assert 0 < optimise.squash(0.1) < optimise.squash(10.0) < 1.0 == optimise.squash(math.inf)

@@ -131,7 +131,7 @@ class Writer(NgspiceNetlister):
 
 
 def render(module, header):
-    """The spice text of a module and the subcircuits below it, refused when a size has no unit prefix."""
+    """The spice text of a module and the subcircuits below it, refused when a size is not in um."""
     try:
         package = h.to_proto(module)
     except RuntimeError as error:
