@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), and those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7). Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
+The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7), and those of a review of the hand model, the gm/ID tables, the Hdl21 generator and the least-area search by a reviewer who had no part in them (RD-1 to RD-12). Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - Equation 2.3 misses the pole when Cc is bootstrapped by an open source.
      - medium
      - Equation 2.3 is coded as given, and a second form scales Cc and Cgs2 by (1 - G), with G taken at the pole itself because the line capacitance loads the input node there. Once both are bootstrapped, the drain junctions at the pair output and the gate-drain capacitance of M2 are no longer small beside them and are added. In the two-stage cell the dominant pole is the Miller pole at the pair output, so the bootstrap moves only the second pole.
-     - tests/test_hand.py on a one-stage stand-in with Cc from the M2 gate to in: equation 2.3 lies within 1.5 of the simulated pole at 1 kOhm, and at 10 MOhm the bootstrapped form does while equation 2.3 is off by more than 2. tests/test_hand_prediction.py holds the pole of the cell at both sources within 1.5.
+     - tests/test_hand.py on a one-stage stand-in with Cc from the M2 gate to in: equation 2.3 lies within 1.5 of the simulated pole at 1 kOhm, and at 10 MOhm the bootstrapped form does while equation 2.3 is off by more than 2. The cell's own pole (tests/test_hand_prediction.py) cannot show the bootstrap, because it moves only the second pole there (RD-4).
    * - DR-9
      - One comparator pair cannot give 100 V/V and stops working at the top of the ramp.
      - medium
@@ -212,3 +212,63 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - low
      - The layout verb makes its paths absolute before it calls KLayout. The atomic write replaces the link's target and keeps a copy where hard links are refused.
      - tests/test_layout.py (test_layout_verb_takes_paths_from_the_callers_folder) and tests/test_files.py.
+   * - RD-1
+     - The search judged the binding rows at the five corners of the limits file only, while signoff also runs the six crossings. The hand point with rz at 11.5 um gives 70.06 degrees at the five corners but 57.10 degrees at ff_high_rc_cold with the 10 MOhm source, on the schematic.
+     - high
+     - The search reads signoff/tia.toml, so every binding row and the constraints of DR-3 are evaluated at the eleven corners that signoff runs.
+     - tests/test_optimise.py (test_search_runs_at_the_crossings_too), and the search run of designs/tia.json.
+   * - RD-2
+     - The extraction and mismatch allowances of the search (rin 10 Ohm, phase margin 4 degrees, Zt 1 %) were taken from the hand point's shifts, and a smaller winner can shift more.
+     - medium
+     - The winner is only committed after a full signoff run on it, which runs the extracted netlist and the three mismatch rows. A finalist check inside the search is not built.
+     - signoff run on designs/tia.json.
+   * - RD-3
+     - The hand model lies outside its band at ss_hot (m2.gds 30.37 uS against 50.73 uS) and at ff_hot (m16.gds 4.17 uS against 2.68 uS). Both devices have their source above their bulk, and the tables are swept with source and bulk tied.
+     - medium
+     - Not fixed. The prediction test runs at tt, as the plan asks. A source-bulk axis of the tables is not built.
+     - Not covered; named in the closing note of the step.
+   * - RD-4
+     - The cell-level prediction test cannot see the bootstrap of DR-8, because in the two-stage cell the bootstrapped gate of M2 sets only the second pole.
+     - low
+     - DR-8 names the one-stage stand-in tests only.
+     - tests/test_hand.py (test_equation_2_3_at_one_kilohm, test_bootstrap_at_ten_megohm).
+   * - RD-5
+     - A non-finite margin in the op table could pass the search's saturation bound, since min() keeps or drops a NaN by order.
+     - low
+     - An op run with a non-finite margin gives no figure, which violates.
+     - tests/test_optimise.py (test_non_finite_margin_fails_the_op_run).
+   * - RD-6
+     - The enqueued hand point was mapped onto unit-finger mirror groups, which made M1 six fingers wide and failed the width pre-screen, so it never ran a bench.
+     - low
+     - The search space is a window around the hand point for each transistor, and the hand point is enqueued unchanged.
+     - tests/test_optimise.py (test_enqueued_hand_point_comes_back, test_windows_hold_the_hand_point).
+   * - RD-7
+     - A bench that crashed scored closer to feasible than one that ran and missed by far.
+     - low
+     - A missing figure is scored like a bound that was not reached.
+     - tests/test_optimise.py (test_missing_figure_ranks_behind_a_large_miss).
+   * - RD-8
+     - The segment length for 32 kOhm came 1.6 % short for rhigh at 0.75 um, because the resistor table had only 0.5, 1 and 2 um widths.
+     - low
+     - The resistor table has seven widths from 0.5 to 2 um.
+     - tests/test_optimise.py (test_segment_length_against_ngspice, within 0.5 % of a direct op).
+   * - RD-9
+     - ``make netlist`` wrote cells/tia.spice through Hdl21, so the rebuilt check compared Hdl21 with itself.
+     - low
+     - ``make netlist`` uses the plain writer only, and ``make netlist-hdl21`` writes build/cells/tia.spice.
+     - The rebuilt check of signoff run.
+   * - RD-10
+     - The netlist check took w=20m (millimetres) and an m=2 written with spaces.
+     - low
+     - A size must be in um, and the check reads names and values with spaces around the equals sign.
+     - tests/test_netlist.py.
+   * - RD-11
+     - A search with more than one worker cannot be repeated from its seed, because the order in which trials finish steers the sampler.
+     - low
+     - The recorded command names the worker count. The 20-trial test runs one worker.
+     - Not covered beyond the record.
+   * - RD-12
+     - The objective leaves out the MIM capacitor, so Cc costs nothing in the search.
+     - low
+     - Kept, because the plan's objective is gate and resistor area. The doc states it.
+     - Not covered.

@@ -27,7 +27,7 @@ VDS_MIN, VDS_MAX, VDS_STEP = 0.05, 1.3, 0.05
 
 PARTS = ("nmos", "pmos", "res")
 RESISTOR_LENGTHS_UM = (2, 5, 10, 20, 40)
-RESISTOR_WIDTHS_UM = (0.5, 1, 2)
+RESISTOR_WIDTHS_UM = (0.5, 0.6, 0.75, 1, 1.25, 1.5, 2)
 # bias of each resistor segment
 RESISTOR_VOLTS = 0.1
 

@@ -258,3 +258,24 @@ def test_no_feasible_trial_gives_no_winner():
 def test_squash_keeps_order_and_sign():
     assert optimise.squash(-0.3) == -0.3 and optimise.squash(0.0) == 0.0
     assert 0 < optimise.squash(0.1) < optimise.squash(10.0) < 1.0 == optimise.squash(math.inf)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("kind, width", [("rppd", 0.75), ("rhigh", 0.75), ("rhigh", 0.6)])
+def test_segment_length_against_ngspice(tmp_path, resistance, kind, width):
+    from nipsizer import ngspice
+
+    length = optimise.segment_length(resistance, kind, width, 8000.0)
+    deck = "\n".join(["* one segment", spec.header(spec.corner(LIMITS, "tt")).rstrip(), "vtop top 0 0.1",
+                      f"xr top 0 0 {kind} w={width}u l={length}u", ".control", "op",
+                      "let r_ohm = -0.1 / i(vtop)", "print r_ohm", ".endc", ".end", ""])
+    figures = ngspice.figures(ngspice.run(deck, tmp_path), ["r_ohm"])
+    assert figures["r_ohm"] == pytest.approx(8000.0, rel=0.005)
+
+
+def test_search_runs_at_the_crossings_too():
+    corners = spec.load(ROOT / optimise.LIMITS).corners
+    import tomllib
+
+    crossings = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/parts/tia_crossings.toml").read_text())["corner"]]
+    assert set(LIMITS.corners) | set(crossings) == set(corners) and len(corners) == 11

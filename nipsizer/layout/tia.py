@@ -39,7 +39,8 @@ QUIET_PITCH = 1.0
 TRUNK_STEP = 0.05
 DEVICE_GAP = 0.6
 REGION_GAP = 1.0
-RESISTOR_PITCH = 1.6
+# space between neighbouring resistor segments, which clears their salicide and implant blocks
+RESISTOR_GAP = 0.7
 TAB_REACH = 2.6
 
 # rail and gate strap, in um from the bottom and the top of a device's active area
@@ -390,7 +391,8 @@ def draw_chain(canvas, router, chain, y0, left, below):
                 canvas.via1(pad.center().x, pad.center().y)
                 router.add(net, pad.center().x, pad.center().y)
         side = 1 - side
-        y += RESISTOR_PITCH
+        top = y + box.height()
+        y = top + RESISTOR_GAP
 
     # jumpers between neighbouring segments
     for net, found in pads.items():
@@ -398,7 +400,7 @@ def draw_chain(canvas, router, chain, y0, left, below):
             raise RuntimeError(f"the resistor node {net} is not at two ends on one side")
         low, high = sorted(found, key=lambda pad: pad.bottom)
         canvas.rect("metal1", low.left, low.bottom, low.right, high.top)
-    return y - RESISTOR_PITCH + 0.9 + REGION_GAP
+    return top + REGION_GAP
 
 
 def draw_capacitor(canvas, router, element, y0, left):

@@ -35,7 +35,7 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 | `all` (default) | `venv`, `venv-hdl21`, `netlist`, `layout` and `signoff`, in that order |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
 | `venv-hdl21` | `.venv-hdl21` with the pinned Hdl21 packages |
-| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file. The cell netlist is written by Hdl21 when `.venv-hdl21` exists, and by the plain writer otherwise |
+| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file, all by the plain writer |
 | `netlist-hdl21` | `build/cells/tia.spice` from `designs/tia_hand.json` through Hdl21, which the sign-off compares with `cells/tia.spice` |
 | `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
 | `signoff` | `netlist`, `netlist-hdl21` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
