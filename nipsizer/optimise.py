@@ -237,17 +237,30 @@ class Result:
         return self.complete and all(value <= 0 for value in self.violations.values())
 
 
-ORDER = ("op", "ac", "stb", "startup", "tia")
+# the layout script runs after op, so that a point that cannot be drawn costs no ac or stb runs
+ORDER = ("op", "tia", "ac", "stb", "startup")
 
 # a transistor drawn as one row of fingers is about ng (L + 0.7 um) wide, and the cell adds 0.44 um to its widest row
 FINGER_EXTRA_UM = 0.7
 ROW_EXTRA_UM = 0.44
+DEVICE_GAP_UM = 0.6
 ESTIMATE_SLACK_UM = 0.5
+
+# rows of the layout script that hold two transistors when they have one model and one finger width
+SHARED_ROWS = (("m8", "m9"), ("m16", "m15"), ("m10", "m13"), ("m5", "m6"), ("m3", "m4"))
 
 
 def estimated_width(point):
-    """Width of the widest single transistor row; rows that hold two devices are left to the layout."""
-    return max(device.ng * (device.l + FINGER_EXTRA_UM) for device in point.transistors.values()) + ROW_EXTRA_UM
+    """Width of the widest transistor row, with the rows that the layout script shares between two devices."""
+    devices = point.transistors
+    rows = [[name] for name in devices]
+    for pair in SHARED_ROWS:
+        if all(name in devices for name in pair) and len({devices[name].type for name in pair}) == 1 \
+                and len({round(devices[name].finger, 4) for name in pair}) == 1:
+            rows = [row for row in rows if row[0] not in pair] + [list(pair)]
+    widths = [sum(devices[name].ng * (devices[name].l + FINGER_EXTRA_UM) for name in row)
+              + DEVICE_GAP_UM * (len(row) - 1) for row in rows]
+    return max(widths) + ROW_EXTRA_UM
 
 
 def runs(constraints):

@@ -279,3 +279,11 @@ def test_search_runs_at_the_crossings_too():
 
     crossings = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/parts/tia_crossings.toml").read_text())["corner"]]
     assert set(LIMITS.corners) | set(crossings) == set(corners) and len(corners) == 11
+
+
+def test_width_estimate_of_a_shared_row():
+    # m8 and m9 share a row: two devices of two 8 um fingers, 2 * 2 * 8.7 + 0.6 + 0.44 = 35.84 um
+    point = copy.deepcopy(HAND)
+    for name in ("m8", "m9"):
+        point["transistors"][name].update(w=5.7, l=8.0, ng=2)
+    assert optimise.estimated_width(design.Design(point)) == pytest.approx(35.84)

@@ -9,7 +9,7 @@ On a fresh machine with the tools below, two commands build and check everything
     make
     make test
 
-`make` creates the two Python environments, writes the netlists, draws the layout and runs `signoff run signoff/tia.toml`. `make test` runs the unit tests. The cell is signed off only when the last line that signoff prints is `SIGNOFF PASS`. Items that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
+`make` creates the two Python environments, writes the netlists of the searched design point `designs/tia.json`, draws its layout and runs `signoff run signoff/tia.toml`. The search that made the point runs again with `make size`, or by `make` when `designs/tia.json` is missing. `make test` runs the unit tests. The cell is signed off only when the last line that signoff prints is `SIGNOFF PASS`. Items that are not met yet, and parts that are not built yet, are listed in `signoff/pending`.
 
 The circuit, its layout and its results are described in `doc/tia.rst`, and the findings of the design reviews in `doc/design_review.rst`.
 
@@ -32,12 +32,13 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 
 | Target | Result |
 |---|---|
-| `all` (default) | `venv`, `venv-hdl21`, `netlist`, `layout` and `signoff`, in that order |
+| `all` (default) | `venv`, `venv-hdl21`, `designs/tia.json` (searched only when missing), `netlist`, `layout` and `signoff`, in that order |
+| `size` | the least-area search from the hand-sized point `designs/tia_hand.json`, which rewrites `designs/tia.json` (about 20 minutes on eight cores) |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
 | `venv-hdl21` | `.venv-hdl21` with the pinned Hdl21 packages |
-| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia_hand.json`, and `signoff/parts/tia_mismatch.toml` from the corners of the limits file, all by the plain writer |
-| `netlist-hdl21` | `build/cells/tia.spice` from `designs/tia_hand.json` through Hdl21, which the sign-off compares with `cells/tia.spice` |
-| `layout` | `build/gds/tia.gds` from `designs/tia_hand.json`, drawn by KLayout through `nipsizer layout` |
+| `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia.json` (or `DESIGN=`), and `signoff/parts/tia_mismatch.toml` from the corners of the limits file, all by the plain writer |
+| `netlist-hdl21` | `build/cells/tia.spice` from the same design point through Hdl21, which the sign-off compares with `cells/tia.spice` |
+| `layout` | `build/gds/tia.gds` from the same design point, drawn by KLayout through `nipsizer layout` |
 | `signoff` | `netlist`, `netlist-hdl21` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
 | `tables` | the gm/ID and resistor tables of every corner of `signoff/tia.limits.toml` in `build/tables/`, with one deck per core at a time or `JOBS` decks when given |
@@ -47,7 +48,7 @@ The Python packages (numpy, scipy, optuna, spicelib and pytest) are installed fr
 
 The committed netlists, the gate-source bench and the mismatch rows must equal what `make netlist` writes, and tests check this.
 
-The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writes it from the element list, and the generator in `nipsizer/generators/tia.py` builds the pair and the cell as Hdl21 modules from the same design point, option table and net table, with the kit devices of ihp-hdl21. Both must give the same file byte for byte, so the header lines record `make netlist DESIGN=designs/tia_hand.json` rather than the writer's own command. The Hdl21 writer gives every size a unit prefix, because ihp-hdl21 writes a bare number as it is and ngspice would read it in metres, and both writers refuse a netlist with a size without a prefix, a fractional finger count or an `m=`. `tests/test_generators.py` holds the two writers equal on `designs/tia_hand.json` and on the design points in `tests/cases/`. It fails when `.venv-hdl21` is missing, unless `NIPSIZER_SKIP_HDL21=1` is set, which only a developer without the environment should do.
+The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writes it from the element list, and the generator in `nipsizer/generators/tia.py` builds the pair and the cell as Hdl21 modules from the same design point, option table and net table, with the kit devices of ihp-hdl21. Both must give the same file byte for byte, so the header lines record `make netlist DESIGN=designs/tia.json` rather than the writer's own command. The Hdl21 writer gives every size a unit prefix, because ihp-hdl21 writes a bare number as it is and ngspice would read it in metres, and both writers refuse a netlist with a size without a prefix, a fractional finger count or an `m=`. `tests/test_generators.py` holds the two writers equal on both committed design points and on the design points in `tests/cases/`. It fails when `.venv-hdl21` is missing, unless `NIPSIZER_SKIP_HDL21=1` is set, which only a developer without the environment should do.
 
 ## Commands
 
@@ -60,6 +61,7 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer mismatch-rows [--limits FILE] [-o FILE]` | writes the project's mismatch rows at the corners of the limits file |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
+| `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
 | `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations, prints each figure beside benches/hand.sp at one corner and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band |
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
@@ -80,6 +82,16 @@ When a command refuses its input or cannot write a file, it prints a message tha
 Every file also names its corner, device, kit and the command that made it. The default grid has 14 lengths from 0.13 to 8 um and finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11), in steps of 10 mV in VGS and 50 mV in VDS. Each deck runs in its own folder under `build/tables/run/`.
 
 A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias is found on each neighbouring grid curve, on the branch from the gm/ID peak upwards, and the quantity found there is interpolated between the curves by scipy's RegularGridInterpolator, linear in the logarithm of L, in the finger width and in VDS. ID/W and fT are interpolated in their logarithm. A value off the branch or off the grid is refused, so a gm/ID above the lower of the neighbouring peaks is refused between two lengths. A lookup on a grid point returns the stored value.
+
+## Least-area search
+
+`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area. Each transistor is searched in a window around the hand-sized point (two steps of length either way, half to twice its finger width and finger count), and R is held at 32 kOhm nominal at tt by its segment length, with its type, segment width and segment count searched. The hand-sized point is enqueued as the first trial. The objective leaves out the MIM capacitor, as the plan does.
+
+A trial is feasible when every binding row of the specification is met at all eleven corners of `signoff/tia.toml` (the five of the limits file and the six crossings) on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, ac, stb, startup, then the layout script for the width), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
+
+The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. The winner is written with the command, seed, trial count and commit in its `made_by` field, and is signed off like any design point.
+
+`benchmarks/search_speedup.py` times 40 trials on one, two and four workers and counts the trials to the first feasible point for TPE and for random sampling.
 
 ## Continuous integration
 
