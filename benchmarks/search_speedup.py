@@ -23,6 +23,8 @@ def main(argv=None):
     parser.add_argument("--trials", type=int, default=40, help="trials of each speedup run")
     parser.add_argument("--jobs", default="1,2,4")
     parser.add_argument("--budget", type=int, default=0, help="trials of each sampler run (0 leaves them out)")
+    parser.add_argument("--samplers", default="tpe,random", help="samplers of the budget runs")
+    parser.add_argument("--budget-jobs", type=int, default=4, help="workers of each sampler run")
     parser.add_argument("--seed", type=int, default=optimise.SEED)
     args = parser.parse_args(argv)
 
@@ -39,8 +41,8 @@ def main(argv=None):
               f"speedup {times[min(times)] / times[jobs]:.2f} over {min(times)} job(s)")
 
     if args.budget:
-        for kind in ("tpe", "random"):
-            study = optimise.search(args.budget, args.seed, 4, None, f"first_{kind}", folder / kind,
+        for kind in args.samplers.split(","):
+            study = optimise.search(args.budget, args.seed, args.budget_jobs, None, f"first_{kind}", folder / kind,
                                     ROOT / optimise.LIMITS, ROOT / optimise.HAND, kind)
             found = first_feasible(study)
             text = f"after {found} trials" if found else f"none in {args.budget} trials"

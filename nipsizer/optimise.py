@@ -136,6 +136,12 @@ def window(hand, name):
             (round(low, 4), round(high, 4), step), (max(1, device["ng"] // 2), min(FINGERS_MAX, 2 * device["ng"])))
 
 
+def fitted(count, length, devices):
+    """The finger count, cut to what fits one row of the cell when the row holds that many such devices."""
+    room = (WIDTH_ROOM_UM - DEVICE_GAP_UM * (devices - 1)) / devices
+    return max(1, min(count, int(room // (length + FINGER_EXTRA_UM))))
+
+
 def propose(trial, hand, resistance):
     """A design point dict from the trial's choices; R is held at its nominal value by the segment length."""
     data = {"cell": hand["cell"], "kit": hand["kit"]}
@@ -148,8 +154,10 @@ def propose(trial, hand, resistance):
         leader = next((first for first, members in GROUPS.items() if name in members), name)
         if leader not in sizes:
             lengths, fingers, counts = window(hand, leader)
-            sizes[leader] = (LENGTHS_UM[trial.suggest_int(f"{leader}_l", *lengths)],
-                             _float(trial, f"{leader}_wf", *fingers), trial.suggest_int(f"{leader}_ng", *counts))
+            length = LENGTHS_UM[trial.suggest_int(f"{leader}_l", *lengths)]
+            finger = _float(trial, f"{leader}_wf", *fingers)
+            sizes[leader] = (length, finger, fitted(trial.suggest_int(f"{leader}_ng", *counts), length,
+                                                    len(GROUPS.get(leader, (leader,)))))
         length, finger, count = sizes[leader]
         data.setdefault("transistors", {})[name] = {"type": hand["transistors"][name]["type"],
                                                    "w": round(finger * count, 4), "l": length, "ng": count}
@@ -245,6 +253,9 @@ FINGER_EXTRA_UM = 0.7
 ROW_EXTRA_UM = 0.44
 DEVICE_GAP_UM = 0.6
 ESTIMATE_SLACK_UM = 0.5
+
+# a sampled finger count is cut so that its row stays within the width row; the sampler keeps its own value
+WIDTH_ROOM_UM = 20.0 - ROW_EXTRA_UM  # the width row of the limits file
 
 # rows of the layout script that hold two transistors when they have one model and one finger width
 SHARED_ROWS = (("m8", "m9"), ("m16", "m15"), ("m10", "m13"), ("m5", "m6"), ("m3", "m4"))

@@ -287,3 +287,15 @@ def test_width_estimate_of_a_shared_row():
     for name in ("m8", "m9"):
         point["transistors"][name].update(w=5.7, l=8.0, ng=2)
     assert optimise.estimated_width(design.Design(point)) == pytest.approx(35.84)
+
+
+@pytest.mark.parametrize("count, length, devices, fitted", [
+    (4, 4.0, 1, 4),   # 4 * 4.7 = 18.8 um of the 19.56 um room
+    (3, 6.0, 1, 2),   # 3 * 6.7 = 20.1 um does not fit
+    (3, 1.0, 2, 3),   # two devices of 3 * 1.7 um and the gap
+    (6, 1.0, 2, 5),   # (19.56 - 0.6) / 2 = 9.48 um holds five 1.7 um fingers
+    (2, 8.0, 2, 1),   # one finger is always kept
+])
+def test_finger_count_cut_to_the_row(count, length, devices, fitted):
+    assert optimise.fitted(count, length, devices) == fitted
+    assert optimise.WIDTH_ROOM_UM == pytest.approx(LIMITS.bound("width", "max") - optimise.ROW_EXTRA_UM)
