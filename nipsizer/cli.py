@@ -75,14 +75,16 @@ def main(argv=None):
 
     size = commands.add_parser("size", help="search the least-area sizing that meets every binding row at every corner")
     size.add_argument("cell", choices=["tia"])
-    size.add_argument("--trials", type=int, default=300, help="trials added to the study (default 300)")
+    size.add_argument("--trials", type=int, default=300,
+                      help="trials added to the study (default 300); 0 picks the winner from the stored study")
     size.add_argument("--seed", type=int, default=7)
     size.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
     size.add_argument("--storage", help="an RDB URL that workers on several machines share (default a journal file)")
     size.add_argument("--study", default="tia")
     size.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
     size.add_argument("--hand", default="designs/tia_hand.json", help="the hand-sized point, enqueued first")
-    size.add_argument("--limits", default="signoff/tia.limits.toml")
+    size.add_argument("--limits", default="signoff/tia.limits.toml", help="the corners and rows of the search")
+    size.add_argument("--config", default="signoff/tia.toml", help="the corners at which the finalists are run")
     size.add_argument("--folder", default="build/search", help="journal, tables and trial run folders")
     size.add_argument("-o", "--output", default="designs/tia.json")
 
@@ -162,10 +164,13 @@ def size_cell(args):
     from nipsizer import files, optimise, spec
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
-               f"--study {args.study} --sampler {args.sampler}")
+               f"--study {args.study} --sampler {args.sampler} --hand {args.hand} -o {args.output}")
     study = optimise.search(args.trials, args.seed, args.jobs, args.storage, args.study, args.folder, args.limits,
-                            args.hand, args.sampler)
-    trial = optimise.best(study)
+                            args.hand, args.sampler, command)
+    trial, refused = optimise.finalists(study, spec.load(args.config), args.folder)
+    for loser, missed in refused:
+        print(f"trial {loser.number} ({loser.value:.1f} um2) misses {', '.join(missed)} at the corners of "
+              f"{args.config}")
     if trial is None:
         least = min((trial for trial in study.trials if trial.constraints),
                     key=lambda trial: sum(max(value, 0) for value in trial.constraints.values()), default=None)
@@ -176,9 +181,9 @@ def size_cell(args):
         print(f"nipsizer: no feasible trial in {len(study.trials)}{detail}", file=sys.stderr)
         return 1
 
-    winner = optimise.winner_point(study, trial, command, args.seed)
+    winner = optimise.winner_point(study, trial, command)
     hand = json.loads(Path(args.hand).read_text())
-    text, _ = optimise.report(spec.load(args.limits), {"hand": hand, "winner": winner}, args.folder)
+    text, _ = optimise.report(spec.load(args.config), {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
     files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")

@@ -11,8 +11,11 @@ from pathlib import Path
 from nipsizer import NipsizerError, bench, design, files, gmid, netlist, spec
 
 ROOT = Path(__file__).resolve().parents[1]
-# the configuration, so that the crossings are searched beside the corners of the limits file
-LIMITS = "signoff/tia.toml"
+LIMITS = "signoff/tia.limits.toml"
+
+# the finalists are run at every corner of the configuration, the crossings included
+CONFIG = "signoff/tia.toml"
+FINALISTS = 20
 HAND = "designs/tia_hand.json"
 WINNER = "designs/tia.json"
 FOLDER = "build/search"
@@ -26,6 +29,13 @@ LENGTHS_UM = (0.13, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0
 LENGTH_STEPS = 2
 FINGER_UM = (0.3, 10.0, 0.05)
 FINGER_FACTOR = 2.0
+
+# devices and parts of the loop, whose sizes the compensation study set, move in narrower windows
+LOOP_DEVICES = ("m2", "m3", "m5", "m11")
+LOOP_LENGTH_STEPS = 1
+LOOP_FINGER_FACTOR = 1.25
+RZ_SPAN_UM = 3.0
+CC_SPAN_UM = 1.0
 FINGERS_MAX = 18
 VREF_V = (design.VREF_RANGE[0], design.VREF_RANGE[1], 0.01)
 IBIAS_UA = (2.0, 6.0, 0.25)
@@ -128,12 +138,22 @@ def window(hand, name):
     device = hand["transistors"].get(name)
     if device is None:
         return (0, len(LENGTHS_UM) - 1), FINGER_UM, (1, FINGERS_MAX)
+    loop = name in LOOP_DEVICES
+    steps, factor = (LOOP_LENGTH_STEPS, LOOP_FINGER_FACTOR) if loop else (LENGTH_STEPS, FINGER_FACTOR)
     index = LENGTHS_UM.index(device["l"])
     finger = device["w"] / device["ng"]
-    low = max(FINGER_UM[0], math.floor(finger / FINGER_FACTOR / step + 1e-9) * step)
-    high = min(FINGER_UM[1], math.ceil(finger * FINGER_FACTOR / step - 1e-9) * step)
-    return ((max(0, index - LENGTH_STEPS), min(len(LENGTHS_UM) - 1, index + LENGTH_STEPS)),
-            (round(low, 4), round(high, 4), step), (max(1, device["ng"] // 2), min(FINGERS_MAX, 2 * device["ng"])))
+    low = max(FINGER_UM[0], math.floor(finger / factor / step + 1e-9) * step)
+    high = min(FINGER_UM[1], math.ceil(finger * factor / step - 1e-9) * step)
+    count = device["ng"]
+    counts = (max(1, count - 1), count + 1) if loop else (max(1, count // 2), min(FINGERS_MAX, 2 * count))
+    return ((max(0, index - steps), min(len(LENGTHS_UM) - 1, index + steps)), (round(low, 4), round(high, 4), step),
+            counts)
+
+
+def _around(value, span, limits):
+    """A (low, high, step) range of span either side of value, inside limits and on its grid."""
+    low, high, step = limits
+    return (max(low, round(value - span, 4)), min(high, round(value + span, 4)), step)
 
 
 def fitted(count, length, devices):
@@ -168,9 +188,12 @@ def propose(trial, hand, resistance):
     length = segment_length(resistance, kind, width, design.R_NOMINAL_KOHM * 1e3 / segments)
     data["resistors"] = {"r": {"type": kind, "w": width, "l": length, "segments": segments}}
     if data["options"]["amplifier"] == "two_stage":
-        data["resistors"]["rz"] = {"type": "rppd", "w": 0.5, "l": _float(trial, "rz_l", *RZ_LENGTH_UM),
-                                   "segments": trial.suggest_int("rz_segments", *RZ_SEGMENTS)}
-    side = _float(trial, "cc_side", *CC_SIDE_UM)
+        rz = hand["resistors"].get("rz")
+        lengths = _around(rz["l"], RZ_SPAN_UM, RZ_LENGTH_UM) if rz else RZ_LENGTH_UM
+        segments = (max(RZ_SEGMENTS[0], rz["segments"] - 1), min(RZ_SEGMENTS[1], rz["segments"] + 1)) if rz else RZ_SEGMENTS
+        data["resistors"]["rz"] = {"type": "rppd", "w": 0.5, "l": _float(trial, "rz_l", *lengths),
+                                   "segments": trial.suggest_int("rz_segments", *segments)}
+    side = _float(trial, "cc_side", *_around(hand["capacitors"]["cc"]["w"], CC_SPAN_UM, CC_SIDE_UM))
     data["capacitors"] = {"cc": {"type": "cmim", "w": side, "l": side}}
     return data
 
@@ -421,13 +444,13 @@ def worker(index, share, study_name, storage, folder, limits_path, hand_path, se
 
 
 def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, folder=FOLDER, limits_path=LIMITS,
-           hand_path=HAND, kind="tpe"):
+           hand_path=HAND, kind="tpe", command=None):
     """Run the study to a fixed count of new trials, split over jobs worker processes; returns the study."""
     import optuna
     from concurrent.futures import ProcessPoolExecutor
 
-    if trials < 1 or jobs < 1:
-        raise NipsizerError(f"--trials {trials} and --jobs {jobs} must both be 1 or more")
+    if trials < 0 or jobs < 1:
+        raise NipsizerError(f"--trials {trials} must be 0 or more and --jobs {jobs} 1 or more")
     hand = json.loads(Path(hand_path).read_text())
     design.Design(hand, str(hand_path))
     limits = spec.load(limits_path)
@@ -440,8 +463,12 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
                                 sampler=sampler(seed, kind), direction="minimize", load_if_exists=True)
     if not study.trials:
         study.set_user_attr("commit", commit())
+        study.set_user_attr("seed", seed)
+        study.set_user_attr("command", command or f"optimise.search(trials={trials}, seed={seed}, jobs={jobs})")
         study.enqueue_trial(hand_params(hand))
 
+    if trials == 0:
+        return study
     shares = [trials // jobs + (1 if index < trials % jobs else 0) for index in range(jobs)]
     arguments = (study_name, storage, str(folder), str(limits_path), str(hand_path), seed, kind)
     if jobs == 1:
@@ -465,6 +492,26 @@ def best(study):
     return min(done, key=lambda trial: (trial.value, trial.number))
 
 
+def finalists(study, config, folder, count=FINALISTS):
+    """The least-area feasible trial that also meets every bound at the corners of the configuration.
+
+    Returns the trial, or None, and the trials turned down with the bounds they missed.
+    """
+    import optuna
+
+    feasible = sorted((trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE
+                       and trial.user_attrs.get("feasible") and trial.constraints
+                       and all(value <= 0 for value in trial.constraints.values())),
+                      key=lambda trial: (trial.value, trial.number))
+    refused = []
+    for trial in feasible[:count]:
+        result = evaluate(trial.user_attrs["design"], config, Path(folder, "finalists", f"trial_{trial.number:05d}"))
+        if result.feasible:
+            return trial, refused
+        refused.append((trial, [name for name, value in result.violations.items() if value > 0]))
+    return None, refused
+
+
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
@@ -474,13 +521,16 @@ def commit():
     return done.stdout.strip() + ("+changes" if dirty else "")
 
 
-def winner_point(study, trial, command, seed):
-    """The winning design point, with the command, seed, trial count and commit that made it."""
+def winner_point(study, trial, command):
+    """The winning design point, with the commands, seed, trial count and commit that made it."""
+    attributes = study.user_attrs
     data = dict(trial.user_attrs["design"])
-    data["made_by"] = (f"'{command}' (optuna TPE, seed {seed}, {len(study.trials)} trials, study {study.study_name}, "
-                       f"trial {trial.number}), started at commit {study.user_attrs.get('commit', 'unknown')}; "
-                       f"the least gate and resistor area that met every binding row at the five corners on the "
-                       f"schematic netlist, with the constraints of DR-3 and the allowances of the search")
+    data["made_by"] = (f"trial {trial.number} of study {study.study_name}, {len(study.trials)} trials of optuna TPE "
+                       f"with seed {attributes.get('seed', 'unrecorded')}, run by '{attributes.get('command', 'unrecorded')}' "
+                       f"from commit {attributes.get('commit', 'unrecorded')} and picked by '{command}'. It has the least "
+                       f"gate and resistor area that met every binding row and the constraints of DR-3 at the five "
+                       f"corners of the limits file and then at the crossings, on the schematic netlist, with the "
+                       f"allowances of the search")
     return data
 
 

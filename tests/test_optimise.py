@@ -220,9 +220,9 @@ def test_twenty_trials_on_one_worker(tmp_path):
         assert all(value <= 0 for value in winner.constraints.values())
 
 
-def test_search_refuses_a_count_of_zero(tmp_path):
-    with pytest.raises(NipsizerError, match="must both be 1 or more"):
-        optimise.search(trials=0, folder=tmp_path)
+def test_search_refuses_a_negative_count(tmp_path):
+    with pytest.raises(NipsizerError, match="must be 0 or more"):
+        optimise.search(trials=-1, folder=tmp_path)
 
 
 # winner
@@ -273,12 +273,34 @@ def test_segment_length_against_ngspice(tmp_path, resistance, kind, width):
     assert figures["r_ohm"] == pytest.approx(8000.0, rel=0.005)
 
 
-def test_search_runs_at_the_crossings_too():
-    corners = spec.load(ROOT / optimise.LIMITS).corners
+def test_finalists_run_at_the_crossings_too():
     import tomllib
 
+    corners = spec.load(ROOT / optimise.CONFIG).corners
     crossings = [corner["name"] for corner in tomllib.loads((ROOT / "signoff/parts/tia_crossings.toml").read_text())["corner"]]
     assert set(LIMITS.corners) | set(crossings) == set(corners) and len(corners) == 11
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_finalist_that_misses_a_crossing_is_passed_over(tmp_path, monkeypatch, order):
+    import optuna
+
+    points = [dict(HAND, vref=vref) for vref in (0.31, 0.32, 0.33)]
+    areas = (300.0, 310.0, 320.0)
+    study = optuna.create_study()
+    for index in order:
+        study.add_trial(optuna.trial.create_trial(value=areas[index], constraints={"rin": -0.1},
+                                                  user_attrs={"feasible": True, "design": points[index]}))
+
+    # the smallest point misses the phase margin at a crossing, the next meets everything
+    def evaluate(data, limits, folder, **options):
+        missed = data["vref"] == 0.31
+        return optimise.Result(300.0, {}, {"rin": -0.1, "phase_margin@rsrc=10meg": 0.2 if missed else -0.1}, True)
+
+    monkeypatch.setattr(optimise, "evaluate", evaluate)
+    trial, refused = optimise.finalists(study, spec.load(ROOT / optimise.CONFIG), tmp_path)
+    assert trial.value == 310.0
+    assert [(loser.value, missed) for loser, missed in refused] == [(300.0, ["phase_margin@rsrc=10meg"])]
 
 
 def test_width_estimate_of_a_shared_row():
@@ -299,3 +321,10 @@ def test_width_estimate_of_a_shared_row():
 def test_finger_count_cut_to_the_row(count, length, devices, fitted):
     assert optimise.fitted(count, length, devices) == fitted
     assert optimise.WIDTH_ROOM_UM == pytest.approx(LIMITS.bound("width", "max") - optimise.ROW_EXTRA_UM)
+
+
+def test_loop_devices_move_in_narrower_windows():
+    # m2: 0.3 um (index 4) one step either way, 5 um fingers within 1.25 either way, 4 fingers plus or minus one
+    assert optimise.window(HAND, "m2") == ((3, 5), (4.0, 6.25, 0.05), (3, 5))
+    # m13, a bias device: two steps, half to twice its 9.8 um finger and its four fingers
+    assert optimise.window(HAND, "m13") == ((11, 15), (4.9, 10.0, 0.05), (2, 8))
