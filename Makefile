@@ -1,7 +1,8 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-DESIGN = designs/tia_hand.json
+DESIGN = designs/tia.json
+HAND = designs/tia_hand.json
 PYTHON = .venv/bin/python
 VENV = .venv/.installed
 HDL21_BASE = python3
@@ -11,12 +12,12 @@ HDL21_VENV = .venv-hdl21/.installed
 # the header line records this command, so both writers give the same file
 NETLIST_COMMAND = make netlist DESIGN=$(DESIGN)
 
-.PHONY: all venv venv-hdl21 netlist netlist-hdl21 layout signoff vgs-check tables test clean
+.PHONY: all venv venv-hdl21 size netlist netlist-hdl21 layout signoff vgs-check tables test clean
 
 # each study in studies/ brings its own target
 -include studies/*/study.mk
 
-all: venv venv-hdl21 netlist layout signoff
+all: venv venv-hdl21 $(DESIGN) netlist layout signoff
 
 venv: $(VENV)
 
@@ -32,6 +33,16 @@ $(HDL21_VENV): nipsizer/generators/requirements.txt
 	$(HDL21_BASE) -m venv .venv-hdl21
 	$(HDL21_PYTHON) -m pip install --quiet -r nipsizer/generators/requirements.txt
 	touch $@
+
+# the committed winner is kept; 'make size' runs the search again and rewrites it
+SEARCH = nipsizer size tia --trials 2000 --seed 7 --jobs 7 --study tia --hand $(HAND) -o $(DESIGN)
+
+$(DESIGN):
+	$(MAKE) size
+
+size: $(VENV)
+	rm -f build/search/tia.journal build/search/tia.journal.lock
+	$(PYTHON) -m $(SEARCH)
 
 # cells/tia.spice comes from the plain writer, so that the rebuilt check sets Hdl21's netlist beside it
 netlist: $(VENV)

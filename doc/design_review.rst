@@ -20,13 +20,13 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-2
      - The thesis topology misses rin at ss_hot by about a factor of 2.
      - high
-     - The hand-sized point uses the two-stage amplifier and the bleed (designs/tia_hand.json). The one-stage reference is not built yet.
+     - The hand-sized point uses the two-stage amplifier and the bleed (designs/tia_hand.json), and the signed-off point of the search the two-stage amplifier without the bleed (designs/tia.json). The one-stage reference is not built yet.
      - The rin row in signoff run. The one-stage reference: not built yet (nipsizer:options).
    * - DR-3
      - Nothing held the transimpedance, and a bleed in triode collapsed it while every row passed.
      - high
-     - R is fixed at 32 kOhm nominal in the design point. The zt_match and saturation_mismatch rows of signoff/tia.toml hold Zt within 3 % of R and every transistor saturated in 40 mismatch samples at each corner. The search constraints are not built yet.
-     - zt_match and saturation_mismatch in signoff run. The search test: not built yet (nipsizer:search).
+     - R is held at 32 kOhm nominal at tt in every point of the search. The search's own constraints hold Zt within 3 % of R (2 % with its allowance) and VDS - VDsat of at least 50 mV on every transistor at every corner, and the zt_match and saturation_mismatch rows of signoff/tia.toml hold Zt within 3 % of R and every transistor saturated in 40 mismatch samples at each corner.
+     - tests/test_optimise.py (test_bleed_in_triode_is_rejected, test_dr3_bounds), and zt_match and saturation_mismatch in signoff run.
    * - DR-4
      - Finger width is lost through the flow, and LVS cannot see it.
      - high

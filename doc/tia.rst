@@ -1,9 +1,78 @@
 Transimpedance amplifier
 ========================
 
-The TIA converts the electrode current of one array row into a voltage for the row's lock-in channel. The input current enters the source of the common-gate device M2, and its drain current develops the output across the load resistor R (32 kOhm nominal, rppd) to vdd. A two-stage regulation amplifier compares the input node with vref and drives the gate of M2, so the input node is held at vref and the input resistance of the common-gate stage is divided by the loop gain. M1 sinks the standing current of M2. A PMOS bleed (M13) feeds about half of that current into the output node, so M2 carries about 25 uA while R carries about 13 uA. Every current is mirrored from the reference on ibias. The topology follows the thesis "CMOS Electrochemical Camera for Biological Cell Impedance Imaging" (section 2.2) with the changes that the 1.2 V supply forces.
+The TIA converts the electrode current of one array row into a voltage for the row's lock-in channel. The input current enters the source of the common-gate device M2, and its drain current develops the output across the load resistor R (32 kOhm nominal, rppd) to vdd. A two-stage regulation amplifier compares the input node with vref and drives the gate of M2, so the input node is held at vref and the input resistance of the common-gate stage is divided by the loop gain. M1 sinks the standing current of M2. An optional PMOS bleed (M13) feeds part of that current into the output node, so that M2 can carry more than R. Every current is mirrored from the reference on ibias. The topology follows the thesis "CMOS Electrochemical Camera for Biological Cell Impedance Imaging" (section 2.2) with the changes that the 1.2 V supply forces.
 
-The cell is sized by hand in designs/tia_hand.json, whose notes give the reason for each size. ``make netlist`` writes cells/tia.spice from it, and ``make layout`` draws build/gds/tia.gds with KLayout and the SG13_dev PCells. The netlist is written through Hdl21 when its environment is installed and by nipsizer's plain writer otherwise. Both give the same text, so its header line names ``make netlist`` rather than either writer, and the sign-off compares the committed netlist with the one that Hdl21 rebuilds.
+The signed-off cell is designs/tia.json, the least-area point of nipsizer's search, which starts from the hand-sized point designs/tia_hand.json. The hand-sized point's notes give the reason for each of its sizes, and it stays as the reference that the hand prediction and the studies use. ``make netlist`` writes cells/tia.spice from the signed-off point with nipsizer's plain writer, ``make netlist-hdl21`` writes the same netlist through Hdl21 for the sign-off's rebuilt check, and ``make layout`` draws build/gds/tia.gds with KLayout and the SG13_dev PCells. Both writers give the same text, so the header line names ``make netlist`` rather than either writer.
+
+Signed-off design point
+-----------------------
+
+=======  ======  ===================  ====  ===================================================
+Device   Type    W / L (um)           ng    Role
+=======  ======  ===================  ====  ===================================================
+M1       NMOS    12.8 / 2             2     input bias sink, 10.4 uA at tt
+M2       NMOS    47 / 0.2             5     common-gate device
+M3, M4   PMOS    25.2 / 0.3           4     regulation pair (subcircuit tia_pair), sense and vref
+M5, M6   NMOS    3.8 / 0.6            4     mirror load of the pair (in tia_pair)
+M7       PMOS    19.4 / 2             2     tail
+M8, M9   NMOS    7.1 / 4              2     lower bias diode and its copy into the PMOS diode
+M16      NMOS    7.2 / 4              1     upper bias diode, stacked on M8 under ibias
+M15      NMOS    10.4 / 1             2     cascode of M9, gate on ibias
+M10      PMOS    9.95 / 4             1     PMOS bias diode
+M11      NMOS    4.5 / 0.6            5     second stage, drives the gate of M2
+M12      PMOS    26.55 / 1.5          3     second-stage load
+R        rhigh   1 / 4.22             5     load resistor, 32 kOhm nominal at tt, five segments in series
+Rz       rppd    0.5 / 11             2     nulling resistor, two segments in series
+Cc       cmim    11.25 / 11.25              Miller capacitor, about 192 fF
+=======  ======  ===================  ====  ===================================================
+
+The options are amplifier = two_stage, bleed = off and cascode = off, with vref at 0.35 V and 3 uA on ibias. Without the bleed, R and M2 carry the same current, and the search made M2 wide and short (five 9.4 um fingers at L = 0.2 um) for its gm at that current. R is rhigh, which needs less area for 32 kOhm than rppd but spreads more over the corners. The gate and resistor area is 303.9 um2 against 546.8 um2 for the hand-sized point (0.556 of it). The MIM capacitor is not counted, and it grew from 9.25 um to 11.25 um a side.
+
+The cell is 19.52 um wide and 124.06 um tall (2421.7 um2 by the sign-off's bounding box, against 2290.7 um2 for the hand-sized point).
+
+The figures below come from ``signoff run signoff/tia.toml`` on this design point (extracted netlist, rc parasitics), run on the sign-off code of commit 3737f2d with designs/tia.json added, and are the worst over the five corners and the six crossings. The verdict was SIGNOFF PASS. The schematic figures are the search's own, from the report that ``nipsizer size`` printed.
+
+=====================  =============  ==============================  ==============================
+Row                    Limit          Schematic (search)              Extracted
+=====================  =============  ==============================  ==============================
+rin                    at most 100    87.89 Ohm at ss_hot             89.98 Ohm at ss_hot
+zt_flatness            -1 to 1        -0.0063 dB at ss_cold           -0.0080 dB at ss_cold
+phase_margin           at least 60    65.17 deg at ss_low_rc_hot,     61.52 deg at ss_low_rc_hot,
+                                      10 MOhm                         10 MOhm
+supply_current         at most 60     51.23 uA at ff_hot              50.98 uA at ff_hot
+width                  at most 20     19.52 um                        19.52 um
+startup                at least 1     1 at every corner               1 at every corner
+rin_mismatch           at most 100                                    94.58 Ohm at ss_hot
+saturation_mismatch    at least 0     54.82 mV at ss_cool (nominal)   18.16 mV at ff_hot
+zt_match               -3 to 3        -0.021 % at ss_hot (nominal)    -2.50 % at ss_cold
+transimpedance         28.8 to 35.2                                   19.26 to 46.31 kOhm
+                                                                      (stretch, missed)
+noise                  at most 1.9                                    3.69 nA at ff_hot_low_vdd
+                                                                      (stretch, missed)
+large_signal           -1 to 1                                        -0.53 dB at ss_cold
+=====================  =============  ==============================  ==============================
+
+Extraction raised rin by 2.1 Ohm and took 3.7 degrees of phase margin, within the allowances of the search (10 Ohm and 4 degrees). The noise fell from 5.83 nA to 3.69 nA, because the shorter, lower-current bias chain copies less noise into the input node. The transimpedance row is missed by far at both ends (8 of 11 corners outside), because rhigh spans 0.596 to 1.454 of its typical value over the corners. The row is a stretch row and out of reach with rppd too (DR-6), so the search, whose objective is area, did not keep rppd.
+
+Least-area search
+-----------------
+
+``nipsizer size tia`` searches the sizes around the hand-sized point with optuna's TPE sampler, as the README describes. A point is feasible when every binding row and the constraints of DR-3 (Zt within 3 % of R, and VDS - VDsat of at least 50 mV on every transistor) are met at the five corners of the limits file on the schematic netlist, with rin held to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % to leave room for extraction and mismatch. The feasible points of least area are then run at the six crossings as well, and the first that passes there is the winner.
+
+The hand-sized point is not feasible. Its saturation margin is 9.9 mV (M15 at ss_cool) against the 50 mV of DR-3, although every binding row passes. The search's runs differ a great deal from one to another, because TPE with seven workers in about 40 parameters can settle in a region of the space that it does not leave. The recorded runs are these.
+
+==========  ==========================================  ======  ========  ==============================
+Commit      Space and order                             Trials  Feasible  Result
+==========  ==========================================  ======  ========  ==============================
+391b851     windows, layout last                        1813    91        first feasible at trial 1087,
+                                                                          least area 303.9 um2 (trial 1781)
+177e814     windows, layout last                        1807    0         stopped on rows too wide to draw
+4def0ce     windows, layout after op, rows cut to fit   1334    0         best phase margin 37 degrees
+3737f2d     loop devices in narrower windows            2000    0         best phase margin 49 degrees
+==========  ==========================================  ======  ========  ==============================
+
+Each run was ``nipsizer size tia --seed 7 --jobs 7 --study tia`` with the trial count given, on the commit named. The first run was stopped after 1813 of its 3000 trials to change the code, and its trials were kept. designs/tia.json is its trial 1781, picked from the stored study by ``nipsizer size tia --trials 0`` on commit 3737f2d, which runs the feasible points in order of area at the crossings. Trial 1781, the least, met everything there. The run on commit 525eea7 is left out of the table: its width estimate refused every trial after the first, and its journal was not kept. The speedup of more workers and the trials to the first feasible point for TPE and for random sampling are measured by benchmarks/search_speedup.py (see the closing note of the step for the figures of one run).
 
 Ports
 -----
@@ -13,18 +82,18 @@ Port       Direction  Function
 =========  =========  ============================================================
 in         input      current input, source of M2 and drain of M1
 sense      input      inverting input of the regulation amplifier, tied to in at the tile level
-vref       input      reference level of the input node, 0.3 V in the design point
-out        output     voltage output, drain of M2, about vdd - 13 uA R
-ibias      input      bias reference current, 4 uA sunk into the cell; the pin sits two NMOS gate-source voltages above vss
+vref       input      reference level of the input node, 0.35 V in the signed-off point
+out        output     voltage output, drain of M2, about vdd - 10.4 uA R at tt
+ibias      input      bias reference current, 3 uA sunk into the cell; the pin sits two NMOS gate-source voltages above vss
 vdd, vss   supply     1.2 V supply and ground
 =========  =========  ============================================================
 
-sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. R carries 12.8 uA to 13.4 uA at the five sign-off corners (studies/supply_and_reference, ``make study-supply_and_reference``).
+sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. The output level at tt is 0.868 V on the schematic (``nipsizer sim op --corner tt``), so R carries 10.4 uA there.
 
-out must be loaded with at least 30 fF. The benches load it with 0.1 pF for the mixer input and its wiring, and with a lighter load the phase margin falls below 60 degrees at ff_hot with an open source (58.28 degrees with no load, in studies/output_load, ``make study-output_load``).
+out must be loaded with at least 30 fF. The benches load it with 0.1 pF for the mixer input and its wiring, and with a lighter load the hand-sized point's phase margin falls below 60 degrees at ff_hot with an open source (58.28 degrees with no load, in studies/output_load, ``make study-output_load``). The study has not been run on the signed-off point.
 
-Circuit
--------
+Hand-sized point
+----------------
 
 =======  ======  ===================  ====  ===================================================
 Device   Type    W / L (um)           ng    Role
@@ -52,10 +121,10 @@ The options of the generator are amplifier = two_stage, bleed = on and cascode =
 Layout
 ------
 
-The cell is 19.24 um wide and 119.06 um tall (2291 um2). Rows are stacked in y: the R chain, the NMOS bias diodes and M9 with its cascode, the PMOS bias rows in one n-well, M2, M1, Cc and Rz, M11 with the pair's load, and the pair with its tail in a second n-well. The pair and its load are placed mirror-symmetric about the cell's axis. Nets that span rows run on vertical Metal3 trunks, and x, g2 and cz join neighbouring rows only. The bleed's four 4 um fingers set the width, and the pair has no dummies yet.
+The layout script draws both points the same way. The hand-sized point is 19.24 um wide and 119.06 um tall (2291 um2). Rows are stacked in y: the R chain, the NMOS bias diodes and M9 with its cascode, the PMOS bias rows in one n-well, M2, M1, Cc and Rz, M11 with the pair's load, and the pair with its tail in a second n-well. The pair and its load are placed mirror-symmetric about the cell's axis. Nets that span rows run on vertical Metal3 trunks, and x, g2 and cz join neighbouring rows only. The bleed's four 4 um fingers set the width, and the pair has no dummies yet.
 
-Results
--------
+Results of the hand-sized point
+-------------------------------
 
 The figures below come from ``signoff run signoff/tia.toml`` on commit 538abe7 (extracted netlist, rc parasitics), whose design point last changed at commit 2dd7b97, and from ``signoff sim signoff/tia.toml op ac stb noise startup tran mc --schematic`` on commit 188f769, which has the same design point. Each is the worst over the five corners of signoff/tia.limits.toml and the crossings of signoff/parts/tia_crossings.toml: ff at 125 C and 1.08 V, ss with low resistance and capacitance, ff with high resistance and capacitance, each at -40 C and 125 C, and, in the sign-off run only, ss at -15 C (ss_cool), which was added after the schematic run and sets no worst figure. The verdict of the run is SIGNOFF PASS.
 

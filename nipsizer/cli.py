@@ -30,14 +30,14 @@ def main(argv=None):
     sim = commands.add_parser("sim", help="run one bench at one corner on the schematic netlist of a design point")
     sim.add_argument("bench", help="name of a deck in benches/, without .sp")
     sim.add_argument("--corner", required=True)
-    sim.add_argument("--design", default="designs/tia_hand.json")
+    sim.add_argument("--design", default="designs/tia.json")
     sim.add_argument("--limits", default="signoff/tia.limits.toml")
     sim.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="a bench parameter, may be repeated")
     sim.add_argument("--folder", help="run folder (default build/sim/BENCH/CORNER)")
 
     vgs = commands.add_parser("vgs-check", help="compare gate-source voltages at tt between the schematic and the extracted netlist")
     vgs.add_argument("--config", default="signoff/tia.toml")
-    vgs.add_argument("--design", default="designs/tia_hand.json")
+    vgs.add_argument("--design", default="designs/tia.json")
     vgs.add_argument("--folder", default="build/sim/vgs", help="parent of the schematic and extracted run folders")
 
     hand = commands.add_parser("hand", help="predict a design point with the thesis equations and set ngspice beside it")

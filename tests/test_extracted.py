@@ -5,8 +5,11 @@ import pytest
 from conftest import CASES, ROOT, needs_signoff
 from nipsizer import NipsizerError, cli, design, extracted, netlist
 
+# the committed logs are of the hand-sized point, and the probe deck reads the signed-off cell
 DEVICES = [element.name for element in netlist.flat_elements(design.load(ROOT / "designs/tia_hand.json"))
            if element.kind == "mos"]
+SIGNED = [element.name for element in netlist.flat_elements(design.load(ROOT / "designs/tia.json"))
+          if element.kind == "mos"]
 DEVICES_IN_PRINT_ORDER = ["m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11", "m12", "m13", "m15", "m16"]
 
 
@@ -124,8 +127,8 @@ def test_vgs_against_device_probe(tmp_path):
     assert done.returncode == 0, done.stdout
     bench = extracted.parse(done.stdout, "schematic")
     probe = extracted.parse(done.stdout, "probe", bench="vgs_probes")
-    assert sorted(bench) == sorted(DEVICES)
-    assert sorted(probe) == sorted(DEVICES)
-    for name in DEVICES:
+    assert sorted(bench) == sorted(SIGNED)
+    assert sorted(probe) == sorted(SIGNED)
+    for name in SIGNED:
         assert bench[name] > 0, name
         assert bench[name] == pytest.approx(probe[name], abs=0.1), name

@@ -8,8 +8,8 @@ from conftest import CASES, ROOT
 from nipsizer import design, netlist
 
 PYTHON = ROOT / ".venv-hdl21/bin/python"
-POINTS = [ROOT / "designs/tia_hand.json", CASES / "tia_no_bleed.json", CASES / "tia_rhigh.json"]
-COMMAND = "make netlist DESIGN=designs/tia_hand.json"
+POINTS = [ROOT / "designs/tia_hand.json", CASES / "tia_no_bleed.json", CASES / "tia_rhigh.json", ROOT / "designs/tia.json"]
+COMMAND = "make netlist DESIGN=designs/tia.json"
 
 
 @pytest.fixture(scope="module")
@@ -48,7 +48,7 @@ def test_hdl21_netlist_equals_plain_writer(hdl21, tmp_path, path):
 
 def test_hdl21_netlist_equals_committed_file(hdl21, tmp_path):
     output = tmp_path / "tia.spice"
-    done = generator(hdl21, "designs/tia_hand.json", "-o", output, "--command", COMMAND)
+    done = generator(hdl21, "designs/tia.json", "-o", output, "--command", COMMAND)
     assert done.returncode == 0, done.stderr
     assert output.read_bytes() == (ROOT / "cells/tia.spice").read_bytes()
 

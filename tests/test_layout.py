@@ -13,7 +13,7 @@ from nipsizer import design, kit, layout as layout_script, netlist, spec
 db = pytest.importorskip("klayout.db", reason="the klayout Python module is not installed")
 pytestmark = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
 
-POINT = ROOT / "designs/tia_hand.json"
+POINT = ROOT / "designs/tia.json"
 WIDTH_MAX_UM = spec.load(ROOT / "signoff/tia.limits.toml").bound("width", "max")
 POLY, ACTIV = kit.LAYERS["poly"], kit.LAYERS["activ"]
 LABELS = {kit.LAYERS[f"{metal}_label"]: kit.LAYERS[metal] for metal in ("metal1", "metal2")}

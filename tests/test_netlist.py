@@ -4,17 +4,17 @@ from conftest import ROOT
 from nipsizer import NipsizerError, design, netlist
 
 # the header lines record this, whichever writer made the cell netlist
-COMMAND = "make netlist DESIGN=designs/tia_hand.json"
+COMMAND = "make netlist DESIGN=designs/tia.json"
 
 
 def test_finger_counts_match_design_point():
-    point = design.load(ROOT / "designs/tia_hand.json")
+    point = design.load(ROOT / "designs/tia.json")
     counts = netlist.finger_counts((ROOT / "cells/tia.spice").read_text())
     assert counts == {name: device.ng for name, device in point.transistors.items()}
 
 
 def test_committed_netlists_are_current():
-    point = design.load(ROOT / "designs/tia_hand.json")
+    point = design.load(ROOT / "designs/tia.json")
     assert (ROOT / "cells/tia.spice").read_text() == netlist.write(point, COMMAND)
     assert (ROOT / "cells/tia_bias.spice").read_text() == netlist.write_bias(point, COMMAND)
     assert (ROOT / "benches/vgs.sp").read_text() == netlist.write_vgs_bench(point, COMMAND)

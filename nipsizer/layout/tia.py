@@ -525,4 +525,4 @@ def build(point, output):
     print(f"{point.cell}: {box.width():.2f} um by {box.height():.2f} um, {len(places)} trunks, written to {output}")
 
 
-build(design_module.load(globals().get("design", "designs/tia_hand.json")), globals().get("output", "build/gds/tia.gds"))
+build(design_module.load(globals().get("design", "designs/tia.json")), globals().get("output", "build/gds/tia.gds"))

@@ -1,4 +1,4 @@
-* tia gate-source voltages from device probes, schematic only
+* tia gate-source voltages from device probes, schematic only, for the signed-off cell (no bleed)
 .include cells/tia_bias.spice
 
 vdd vdd 0 {vdd}
@@ -21,12 +21,11 @@ let vgs_m10 = @n.xdut.xm10.nsg13_lv_pmos[vgs] * 1e3
 let vgs_m11 = @n.xdut.xm11.nsg13_lv_nmos[vgs] * 1e3
 let vgs_m12 = @n.xdut.xm12.nsg13_lv_pmos[vgs] * 1e3
 let vgs_m15 = @n.xdut.xm15.nsg13_lv_nmos[vgs] * 1e3
-let vgs_m13 = @n.xdut.xm13.nsg13_lv_pmos[vgs] * 1e3
 let vgs_m3 = @n.xdut.xpair.xm3.nsg13_lv_pmos[vgs] * 1e3
 let vgs_m4 = @n.xdut.xpair.xm4.nsg13_lv_pmos[vgs] * 1e3
 let vgs_m5 = @n.xdut.xpair.xm5.nsg13_lv_nmos[vgs] * 1e3
 let vgs_m6 = @n.xdut.xpair.xm6.nsg13_lv_nmos[vgs] * 1e3
 print vgs_m1 vgs_m2 vgs_m7 vgs_m8 vgs_m16 vgs_m9 vgs_m10 vgs_m11
-print vgs_m12 vgs_m15 vgs_m13 vgs_m3 vgs_m4 vgs_m5 vgs_m6
+print vgs_m12 vgs_m15 vgs_m3 vgs_m4 vgs_m5 vgs_m6
 .endc
 .end

@@ -85,11 +85,11 @@ A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias
 
 ## Least-area search
 
-`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area. Each transistor is searched in a window around the hand-sized point (two steps of length either way, half to twice its finger width and finger count), and R is held at 32 kOhm nominal at tt by its segment length, with its type, segment width and segment count searched. The hand-sized point is enqueued as the first trial. The objective leaves out the MIM capacitor, as the plan does.
+`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area. Each transistor is searched in a window around the hand-sized point (two steps of length either way, half to twice its finger width and finger count), and the loop devices M2, M3, M5 and M11, Cc and Rz, which the compensation study set, in narrower ones. A finger count that would make a row wider than the cell is cut to fit. R is held at 32 kOhm nominal at tt by its segment length, with its type, segment width and segment count searched. The hand-sized point is enqueued as the first trial. The objective leaves out the MIM capacitor, as the plan does.
 
-A trial is feasible when every binding row of the specification is met at all eleven corners of `signoff/tia.toml` (the five of the limits file and the six crossings) on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, ac, stb, startup, then the layout script for the width), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
+A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
 
-The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. The winner is written with the command, seed, trial count and commit in its `made_by` field, and is signed off like any design point.
+The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study without new trials. The winner is written with the commands, seed, trial count and commit in its `made_by` field, and is signed off like any design point. A search that is killed leaves `build/search/STUDY.journal.lock` behind, which must be removed before the study is used again.
 
 `benchmarks/search_speedup.py` times 40 trials on one, two and four workers and counts the trials to the first feasible point for TPE and for random sampling.
 
