@@ -32,19 +32,19 @@ def test_supply_current_is_sum_of_branches(cell_checks):
 
 
 @needs_signoff
-def test_transimpedance_is_resistor_beside_bleed(cell_checks):
+def test_transimpedance_is_the_resistor(cell_checks):
     values = cell_checks["zt_resistor", "tt"]
-    # r is 32 kOhm nominal in the design point
+    # r is 32 kOhm nominal in the design point, and without a bleed only the output resistance
+    # of the regulated m2, far above R, sits beside it
     assert values["r_kohm"] == pytest.approx(32.0, rel=0.01)
-    parallel = 1 / (1 / values["r_kohm"] + values["gds13_us"] / 1e3)
-    assert values["zt_kohm"] == pytest.approx(parallel, rel=3e-4)
+    assert values["zt_kohm"] == pytest.approx(values["r_kohm"], rel=1e-3)
 
 
 @needs_signoff
 def test_zt_error_against_resistor_alone(cell_checks):
     resistor = cell_checks["zt_resistor", "tt"]
     ac = cell_checks["ac_copy", "tt"]
-    # the bleed's output conductance can only lower Zt below R
+    # m2's output conductance can only lower Zt below R
     expected = (ac["zt_kohm"] / resistor["r_kohm"] - 1) * 100
     assert expected < 0
     assert ac["zt_error_pct"] == pytest.approx(expected, abs=0.05)

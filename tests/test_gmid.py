@@ -121,9 +121,11 @@ def test_resistor_grid_and_between(tables):
 def test_resistor_is_linear_in_length_and_inverse_width(tables):
     table = tables["res"]
     ohms = table.arrays["rppd"]
-    assert table.resistance("rppd", 7.5, 1) == pytest.approx((ohms[1, 1] + ohms[2, 1]) / 2, rel=1e-12)
-    # halfway in 1/w between 0.5 and 1 um is 2/3 um
-    assert table.resistance("rppd", 10, 2 / 3) == pytest.approx((ohms[2, 0] + ohms[2, 1]) / 2, rel=1e-12)
+    widths = list(table.axes["w_um"])
+    one, wide = widths.index(1.0), widths.index(1.25)
+    assert table.resistance("rppd", 7.5, 1) == pytest.approx((ohms[1, one] + ohms[2, one]) / 2, rel=1e-12)
+    # halfway in 1/w between 1 and 1.25 um is 1 / 0.9 = 1.111 um
+    assert table.resistance("rppd", 10, 1 / 0.9) == pytest.approx((ohms[2, one] + ohms[2, wide]) / 2, rel=1e-12)
 
 
 # the tables against the kit

@@ -19,10 +19,9 @@ let m_xm15 = @n.xdut.xm15.nsg13_lv_nmos[vds] - @n.xdut.xm15.nsg13_lv_nmos[vdss]
 let m_xpair_xm6 = @n.xdut.xpair.xm6.nsg13_lv_nmos[vds] - @n.xdut.xpair.xm6.nsg13_lv_nmos[vdss]
 let m_xm7 = abs(@n.xdut.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm7.nsg13_lv_pmos[vdss])
 let m_xm12 = abs(@n.xdut.xm12.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm12.nsg13_lv_pmos[vdss])
-let m_xm13 = abs(@n.xdut.xm13.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm13.nsg13_lv_pmos[vdss])
 let m_xpair_xm3 = abs(@n.xdut.xpair.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpair.xm3.nsg13_lv_pmos[vdss])
 let m_xpair_xm4 = abs(@n.xdut.xpair.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpair.xm4.nsg13_lv_pmos[vdss])
-let probe_margin_mv = min(min(min(min(min(min(min(min(min(min(m_xm1, m_xm2), m_xm9), m_xm11), m_xm15), m_xpair_xm6), m_xm7), m_xm12), m_xm13), m_xpair_xm3), m_xpair_xm4) * 1e3
+let probe_margin_mv = min(min(min(min(min(min(min(min(min(m_xm1, m_xm2), m_xm9), m_xm11), m_xm15), m_xpair_xm6), m_xm7), m_xm12), m_xpair_xm3), m_xpair_xm4) * 1e3
 print probe_margin_mv
 .endc
 .end

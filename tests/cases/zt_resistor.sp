@@ -19,9 +19,8 @@ vbottom bottom 0 {vdd - 0.4}
 .control
 op
 let r_kohm = 0.4 / i(vbottom) / 1000
-let gds13_us = @n.xdut.xm13.nsg13_lv_pmos[gds] * 1e6
 let drop_v = v(vdd) - v(out)
-print r_kohm gds13_us drop_v
+print r_kohm drop_v
 ac lin 1 1k 1k
 let zt_kohm = real(v(out)) / 1000
 print zt_kohm
