@@ -31,7 +31,7 @@ The options are amplifier = two_stage, bleed = off and cascode = off, with vref 
 
 The cell is 19.52 um wide and 124.06 um tall (2421.7 um2 by the sign-off's bounding box, against 2290.7 um2 for the hand-sized point).
 
-The figures below come from ``signoff run signoff/tia.toml`` on this design point (extracted netlist, rc parasitics), run on the sign-off code of commit 3737f2d with designs/tia.json added, and are the worst over the five corners and the six crossings. The verdict was SIGNOFF PASS. The schematic figures are the search's own, from the report that ``nipsizer size`` printed.
+The figures below come from ``signoff run signoff/tia.toml`` on this design point (extracted netlist, rc parasitics), run on the sign-off code of commit 3737f2d with designs/tia.json added, and are the worst over the five corners and the six crossings. The verdict was SIGNOFF PASS, and the clean-clone CI run of commit a8f76ce gave the same figures. The schematic figures are the search's own, from the report that ``nipsizer size`` printed.
 
 =====================  =============  ==============================  ==============================
 Row                    Limit          Schematic (search)              Extracted
@@ -196,3 +196,5 @@ vgs-check              4.9
 =====================  ========
 
 The whole run took under nine minutes, against the 60 minute budget. The tests run the committed benches on stand-in cells and the study tests, and the sign-off run has one more crossing (ss_cool) than before. The studies in studies/ are not run in CI.
+
+Since then CI also builds .venv-hdl21 and the Hdl21 netlist, and the tests build gm/ID tables at tt and run a 20-trial search. A clean clone of commit a8f76ce on eight cores took 44.3 s for the venv, 35.7 s for .venv-hdl21, 140.2 s for the tests, 1.3 s for the Hdl21 netlist and 210.5 s for the sign-off run, and passed.
