@@ -89,7 +89,8 @@ def main(argv=None):
     size.add_argument("-o", "--output", default="designs/tia.json")
 
     args = parser.parse_args(argv)
-    try:
+
+    def dispatch():
         if args.command == "netlist":
             from nipsizer import netlist as netlist_module
             command = f"nipsizer netlist {args.design} -o {args.output} --bias {args.bias}"
@@ -127,14 +128,8 @@ def main(argv=None):
             value = gmid.table_for(tables, args.device).lookup(args.quantity, args.l, args.vds, args.wf, gm_id=args.gm_id,
                                                                id_w=args.id_w, vgs=args.vgs)
             print(f"{args.device}.{args.quantity} = {value:.6g}")
-    except NipsizerError as error:
-        return refuse(error)
-    except OSError as error:
-        # one without a file name is not the user's input, so it keeps its traceback
-        if error.filename is None:
-            raise
-        return refuse(NipsizerError(f"{error.filename}: {reason(error)}"))
-    return 0
+
+    return guarded(dispatch)
 
 
 def hand_check(args):
@@ -188,6 +183,19 @@ def size_cell(args):
     files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")
     return 0
+
+
+def guarded(action):
+    """The exit status of action(): 0 when it returns nothing, 2 with one line when it refuses its input."""
+    try:
+        return action() or 0
+    except NipsizerError as error:
+        return refuse(error)
+    except OSError as error:
+        # one without a file name is not the user's input, so it keeps its traceback
+        if error.filename is None:
+            raise
+        return refuse(NipsizerError(f"{error.filename}: {reason(error)}"))
 
 
 def refuse(error):

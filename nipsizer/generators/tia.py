@@ -148,7 +148,7 @@ def write(point, command):
 
 
 def main(argv=None):
-    from nipsizer.cli import reason, refuse
+    from nipsizer.cli import guarded
 
     parser = argparse.ArgumentParser(prog="python -m nipsizer.generators.tia",
                                      description="write the cell netlist of a design point through Hdl21")
@@ -157,15 +157,11 @@ def main(argv=None):
     parser.add_argument("--command", help="the command that the header line records (default this command line)")
     args = parser.parse_args(argv)
     command = args.command or f"python -m nipsizer.generators.tia {args.design} -o {args.output}"
-    try:
+
+    def run():
         files.write_text(args.output, write(design_module.load(args.design), command))
-    except NipsizerError as error:
-        return refuse(error)
-    except OSError as error:
-        if error.filename is None:
-            raise
-        return refuse(NipsizerError(f"{error.filename}: {reason(error)}"))
-    return 0
+
+    return guarded(run)
 
 
 if __name__ == "__main__":
