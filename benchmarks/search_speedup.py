@@ -11,10 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def first_feasible(study):
     """Number of trials up to and including the first feasible one, or None."""
-    for count, trial in enumerate(sorted(study.trials, key=lambda trial: trial.number), start=1):
-        if trial.constraints and trial.user_attrs.get("feasible") and all(value <= 0 for value in trial.constraints.values()):
-            return count
-    return None
+    found = optimise.feasible_trials(study)
+    return found[0].number + 1 if found else None
 
 
 def main(argv=None):

@@ -480,16 +480,18 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
     return optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name))
 
 
-def best(study):
-    """The feasible trial of least area; ties go to the earlier trial."""
+def feasible_trials(study):
+    """The completed trials that met every bound, in the order they were made."""
     import optuna
 
-    done = [trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE
-            and trial.user_attrs.get("feasible") and trial.constraints
-            and all(value <= 0 for value in trial.constraints.values())]
-    if not done:
-        return None
-    return min(done, key=lambda trial: (trial.value, trial.number))
+    return sorted((trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE
+                   and trial.user_attrs.get("feasible") and trial.constraints
+                   and all(value <= 0 for value in trial.constraints.values())), key=lambda trial: trial.number)
+
+
+def best(study):
+    """The feasible trial of least area; ties go to the earlier trial."""
+    return min(feasible_trials(study), key=lambda trial: (trial.value, trial.number), default=None)
 
 
 def finalists(study, config, folder, count=FINALISTS):
@@ -497,12 +499,7 @@ def finalists(study, config, folder, count=FINALISTS):
 
     Returns the trial, or None, and the trials turned down with the bounds they missed.
     """
-    import optuna
-
-    feasible = sorted((trial for trial in study.trials if trial.state == optuna.trial.TrialState.COMPLETE
-                       and trial.user_attrs.get("feasible") and trial.constraints
-                       and all(value <= 0 for value in trial.constraints.values())),
-                      key=lambda trial: (trial.value, trial.number))
+    feasible = sorted(feasible_trials(study), key=lambda trial: (trial.value, trial.number))
     refused = []
     for trial in feasible[:count]:
         result = evaluate(trial.user_attrs["design"], config, Path(folder, "finalists", f"trial_{trial.number:05d}"))
