@@ -11,7 +11,7 @@ Signed-off design point
 =======  ======  ===================  ====  ===================================================
 Device   Type    W / L (um)           ng    Role
 =======  ======  ===================  ====  ===================================================
-M1       NMOS    12.8 / 2             2     input bias sink, 10.4 uA at tt
+M1       NMOS    12.8 / 2             2     input bias sink
 M2       NMOS    47 / 0.2             5     common-gate device
 M3, M4   PMOS    25.2 / 0.3           4     regulation pair (subcircuit tia_pair), sense and vref
 M5, M6   NMOS    3.8 / 0.6            4     mirror load of the pair (in tia_pair)
@@ -31,7 +31,7 @@ The options are amplifier = two_stage, bleed = off and cascode = off, with vref 
 
 The cell is 19.52 um wide and 124.06 um tall (2421.7 um2 by the sign-off's bounding box, against 2290.7 um2 for the hand-sized point).
 
-The figures below come from ``signoff run signoff/tia.toml`` on this design point (extracted netlist, rc parasitics), run on the sign-off code of commit 3737f2d with designs/tia.json added, and are the worst over the five corners and the six crossings. The verdict was SIGNOFF PASS, and the clean-clone CI run of commit a8f76ce gave the same figures. The schematic figures are the search's own, from the report that ``nipsizer size`` printed.
+The figures below come from ``signoff run signoff/tia.toml`` on this design point (extracted netlist, rc parasitics), run on the sign-off code of commit 3737f2d with designs/tia.json added, and are the worst over the five corners and the six crossings. The verdict was SIGNOFF PASS, and the clean-clone CI run of commit a8f76ce gave the same figures. The schematic figures are the search's own, from the report that ``nipsizer size`` printed (studies/search/results.txt, ``make study-search``).
 
 =====================  =============  ==============================  ==============================
 Row                    Limit          Schematic (search)              Extracted
@@ -67,12 +67,13 @@ Commit      Space and order                             Trials  Feasible  Result
 ==========  ==========================================  ======  ========  ==============================
 391b851     windows, layout last                        1813    91        first feasible at trial 1087,
                                                                           least area 303.9 um2 (trial 1781)
-177e814     windows, layout last                        1807    0         stopped on rows too wide to draw
+177e814     windows, layout last                        1807    0         stopped on rows too wide to draw,
+                                                                          with an uncommitted Makefile change
 4def0ce     windows, layout after op, rows cut to fit   1334    0         best phase margin 37 degrees
 3737f2d     loop devices in narrower windows            2000    0         best phase margin 49 degrees
 ==========  ==========================================  ======  ========  ==============================
 
-Each run was ``nipsizer size tia --seed 7 --jobs 7 --study tia`` with the trial count given, on the commit named. The first run was stopped after 1813 of its 3000 trials to change the code, and its trials were kept. designs/tia.json is its trial 1781, picked from the stored study by ``nipsizer size tia --trials 0`` on commit 3737f2d, which runs the feasible points in order of area at the crossings. Trial 1781, the least, met everything there. The run on commit 525eea7 is left out of the table: its width estimate refused every trial after the first, and its journal was not kept. The speedup of more workers and the trials to the first feasible point for TPE and for random sampling are measured by benchmarks/search_speedup.py (see the closing note of the step for the figures of one run).
+Each run was ``nipsizer size tia --seed 7 --jobs 7 --study tia`` with the trial count given, on the commit named, and studies/search/attempts.txt sums up their journals. The first run was stopped after 1813 of its 3000 trials to change the code, and its trials were kept. designs/tia.json is its trial 1781, picked from the stored study by ``nipsizer size tia --trials 0`` on commit 3737f2d, which runs the feasible points in order of area at the crossings. Trial 1781, the least, met everything there. The run on commit 525eea7 is left out of the table: its width estimate refused every trial after the first, and its journal was not kept. The speedup of more workers and the trials to the first feasible point for TPE and for random sampling are measured by benchmarks/search_speedup.py (see the closing note of the step for the figures of one run).
 
 Ports
 -----
@@ -83,12 +84,12 @@ Port       Direction  Function
 in         input      current input, source of M2 and drain of M1
 sense      input      inverting input of the regulation amplifier, tied to in at the tile level
 vref       input      reference level of the input node, 0.35 V in the signed-off point
-out        output     voltage output, drain of M2, about vdd - 10.4 uA R at tt
+out        output     voltage output, drain of M2, vdd less R times the current of M2
 ibias      input      bias reference current, 3 uA sunk into the cell; the pin sits two NMOS gate-source voltages above vss
 vdd, vss   supply     1.2 V supply and ground
 =========  =========  ============================================================
 
-sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. The output level at tt is 0.868 V on the schematic (``nipsizer sim op --corner tt``), so R carries 10.4 uA there.
+sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. Without the bleed, R carries the whole current of M2, which M1 sets.
 
 out must be loaded with at least 30 fF. The benches load it with 0.1 pF for the mixer input and its wiring, and with a lighter load the hand-sized point's phase margin falls below 60 degrees at ff_hot with an open source (58.28 degrees with no load, in studies/output_load, ``make study-output_load``). The study has not been run on the signed-off point.
 

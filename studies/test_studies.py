@@ -263,3 +263,25 @@ def test_review_margins_failed_lines(line, failed):
     from studies.review_margins import run as review_margins
 
     assert bool(review_margins.FAILED.search(line)) == failed
+
+
+def test_search_summary_of_a_journal(tmp_path):
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+
+    from studies.search import attempts
+
+    path = tmp_path / "tia.journal"
+    study = optuna.create_study(study_name="tia", storage=optuna.storages.JournalStorage(JournalFileBackend(str(path))))
+    study.set_user_attr("commit", "abc1234")
+    for value, feasible, rin in ((300.0, False, 0.2), (420.0, True, -0.1), (350.0, True, -0.3)):
+        study.add_trial(optuna.trial.create_trial(value=value, constraints={"rin": rin}, user_attrs={"feasible": feasible}))
+    assert attempts.summary(path) == {"commit": "abc1234", "trials": 3, "feasible": 2, "first": 1, "least_um2": 350.0,
+                                      "least_trial": 2}
+
+
+def test_search_summary_refuses_a_missing_journal(tmp_path):
+    from studies.search import attempts
+
+    with pytest.raises(NipsizerError, match="no such journal"):
+        attempts.summary(tmp_path / "none.journal")
