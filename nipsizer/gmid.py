@@ -351,18 +351,31 @@ def _read_npz(path, corner, axes, arrays):
     return values, fields
 
 
-class Table:
-    """gm/ID table of one device at one corner."""
+class _Stored:
+    """A table read from its file, with the fields that name its corner, kit and maker."""
+
+    axis_names = ()
+    array_names = ()
 
     def __init__(self, path, values, fields):
         self.path = Path(path)
         self.corner = fields["corner"]
-        self.device = fields["device"]
         self.kit = fields["kit"]
         self.made_by = fields["made_by"]
         self.fields = fields
-        self.axes = {name: values[name] for name in AXES}
-        self.arrays = {name: values[name] for name in ARRAYS}
+        self.axes = {name: values[name] for name in self.axis_names}
+        self.arrays = {name: values[name] for name in self.array_names}
+
+
+class Table(_Stored):
+    """gm/ID table of one device at one corner."""
+
+    axis_names = AXES
+    array_names = ARRAYS
+
+    def __init__(self, path, values, fields):
+        super().__init__(path, values, fields)
+        self.device = fields["device"]
 
     @classmethod
     def load(cls, folder, corner, device):
@@ -488,17 +501,11 @@ def _along(xs, ys, x, logarithmic=False, across_logarithm=False):
     return ys[index] + fraction * (ys[index + 1] - ys[index])
 
 
-class ResistorTable:
+class ResistorTable(_Stored):
     """Resistance of rppd and rhigh against length and width at one corner."""
 
-    def __init__(self, path, values, fields):
-        self.path = Path(path)
-        self.corner = fields["corner"]
-        self.kit = fields["kit"]
-        self.made_by = fields["made_by"]
-        self.fields = fields
-        self.axes = {name: values[name] for name in RESISTOR_AXES}
-        self.arrays = {name: values[name] for name in RESISTOR_KINDS}
+    axis_names = RESISTOR_AXES
+    array_names = RESISTOR_KINDS
 
     @classmethod
     def load(cls, folder, corner):
