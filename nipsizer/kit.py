@@ -29,6 +29,11 @@ KLAYOUT_TIMEOUT_S = 600
 NWELL_SPACE_UM = 0.62
 
 
+def tiled_width(pitch):
+    """The widest cell that tiles at a pitch with its n-well out to both edges."""
+    return round(pitch - NWELL_SPACE_UM, 3)
+
+
 def check_kit(name):
     if name not in KITS:
         raise NipsizerError(f"kit {name!r} is not supported; nipsizer knows {', '.join(KITS)}")

@@ -334,7 +334,7 @@ DEVICE_GAP_UM = 0.6
 ESTIMATE_SLACK_UM = 0.5
 
 # a sampled finger count is cut so that its row stays within the width row; the sampler keeps its own value
-WIDTH_ROOM_UM = 20.0 - kit.NWELL_SPACE_UM - ROW_EXTRA_UM  # the width row of the limits file, less NW.b
+WIDTH_ROOM_UM = kit.tiled_width(20.0) - ROW_EXTRA_UM  # the width row of the limits file, less NW.b
 
 
 @dataclass(frozen=True)

@@ -211,3 +211,27 @@ def run(name, main):
     except NipsizerError as error:
         print(f"study-{name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+# magic's netlist of the drawn cell, as signoff extract writes it
+EXTRACTED = ROOT / "build/extracted/tia.spice"
+
+
+def magic_netlist(folder):
+    """Magic's netlist of build/gds/tia.gds, made afresh so that an older one is never read."""
+    EXTRACTED.unlink(missing_ok=True)
+    command = ["signoff", "extract", CONFIG]
+    try:
+        done = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True, timeout=600)
+    except FileNotFoundError:
+        raise NipsizerError("signoff is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise NipsizerError("signoff extract did not finish within 600 s") from None
+    (Path(folder) / "extract.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise NipsizerError(f"signoff extract exited with {done.returncode}: {done.stdout.strip().splitlines()[-1:]}")
+    try:
+        return EXTRACTED.read_text()
+    except FileNotFoundError:
+        raise NipsizerError(f"{EXTRACTED}: no such file") from None

@@ -28,7 +28,7 @@ QUIET = ("x", "g2", "cz", "pair_mirror", "tail", "in")
 # cells sit side by side at the row pitch, the width row's limit, with the n-well out to both edges, so a cell
 # tiles only when it leaves the n-well space of the pitch free
 PITCH = spec.load(globals().get("limits", "signoff/tia.limits.toml")).bound("width", "max")
-WIDTH_MAX = round(PITCH - kit.NWELL_SPACE_UM, 3)
+WIDTH_MAX = kit.tiled_width(PITCH)
 
 MARGIN = 0.4
 CUT = 0.19
@@ -107,30 +107,24 @@ class Canvas:
         return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()),
                       key=lambda box: (box.left, box.bottom))
 
+    def create(self, key, model, params, name):
+        """The kit's PCell of a model, made once for each key."""
+        if key not in self.cells:
+            params = {name: str(value) for name, value in params.items()}
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                params["model"] = model
+            cell = self.layout.create_cell(PCELLS[model], "SG13_dev", params)
+            if cell is None:
+                raise RuntimeError(f"the kit's PCell library gave no {PCELLS[model]} for {name}")
+            self.cells[key] = cell
+        return self.cells[key]
+
     def pcell(self, element):
-        if element.name in self.cells:
-            return self.cells[element.name]
-        params = {key: str(value) for key, value in element.params.items()}
-        if element.model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            params["model"] = element.model
-        cell = self.layout.create_cell(PCELLS[element.model], "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit's PCell library gave no {PCELLS[element.model]} for {element.name}")
-        self.cells[element.name] = cell
-        return cell
+        return self.create(element.name, element.model, element.params, element.name)
 
     def block_cell(self, item):
         # blocks of one name can differ, so they are cached by identity
-        if id(item) in self.cells:
-            return self.cells[id(item)]
-        model = item.fingers[0].model
-        params = {key: str(value) for key, value in item.params.items()}
-        params["model"] = model
-        cell = self.layout.create_cell(PCELLS[model], "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"the kit's PCell library gave no {PCELLS[model]} for {item.name}")
-        self.cells[id(item)] = cell
-        return cell
+        return self.create(id(item), item.fingers[0].model, item.params, item.name)
 
     def place(self, cell, transform, name):
         instance = self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))

@@ -16,7 +16,7 @@ CHANNELS = 2
 # every channel is one cell pitch from the last, the width row of the limits file, and a cell tiles only when it
 # leaves the n-well space of the pitch free
 PITCH = spec.load(globals().get("limits", "signoff/tia.limits.toml")).bound("width", "max")
-WIDTH_MAX = round(PITCH - kit.NWELL_SPACE_UM, 3)
+WIDTH_MAX = kit.tiled_width(PITCH)
 
 CUT = 0.19
 PAD = 0.4

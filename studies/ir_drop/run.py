@@ -1,5 +1,4 @@
 import math
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +8,6 @@ from studies import common
 NAME = "ir_drop"
 STUDY = common.ROOT / "studies" / NAME
 LAYOUT = common.ROOT / "build/gds/tia.gds"
-EXTRACTED = common.ROOT / "build/extracted/tia.spice"
 DESIGN = common.ROOT / "designs/tia.json"
 SCHEMATIC = common.ROOT / "cells/tia.spice"
 BIAS = common.ROOT / "cells/tia_bias.spice"
@@ -84,7 +82,7 @@ def main():
     hands = {group.name: hand(supplies[group.name], currents, counts) for group in GROUPS}
 
     # extracted netlist
-    text = extract(folder)
+    text = common.magic_netlist(folder)
     elements = netlist.flat_elements(point)
     found = {}
     for group in GROUPS:
@@ -318,23 +316,6 @@ def judge(what, found, limit=LIMIT_UV):
     if difference >= limit:
         raise NipsizerError(f"{what}: sources {least} and {greatest} are {difference:.1f} uV apart, "
                             f"at or over {limit:g} uV")
-
-
-def extract(folder):
-    """Magic's netlist of build/gds/tia.gds, made afresh so that an older one is never read."""
-    EXTRACTED.unlink(missing_ok=True)
-    command = ["signoff", "extract", common.CONFIG]
-    try:
-        done = subprocess.run(command, cwd=common.ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True, timeout=600)
-    except FileNotFoundError:
-        raise NipsizerError("signoff is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NipsizerError("signoff extract did not finish within 600 s") from None
-    (folder / "extract.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise NipsizerError(f"signoff extract exited with {done.returncode}: {done.stdout.strip().splitlines()[-1:]}")
-    return read(EXTRACTED)
 
 
 def net(node):

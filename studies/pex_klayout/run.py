@@ -7,7 +7,6 @@ from pathlib import Path
 
 from nipsizer import NipsizerError, bench, design, netlist, ngspice
 from studies import common
-from studies.ir_drop.run import extract
 
 NAME = "pex_klayout"
 COMMAND = "make pex-compare"
@@ -58,7 +57,7 @@ def main():
     schematic.write_text(lvs_schematic(point))
     kpex_path, lvsdb = run_kpex(folder, schematic)
     names = layout_names(lvsdb)
-    cells = {"magic": read_cell(extract(folder), "Magic's netlist"),
+    cells = {"magic": read_cell(common.magic_netlist(folder), "Magic's netlist"),
              "kpex": read_cell(read(kpex_path), str(kpex_path))}
     cells["kpex_post"] = post_layout(cells["kpex"])
     texts = {name: render(cell) for name, cell in cells.items()}
