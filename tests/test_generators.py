@@ -17,7 +17,8 @@ def hdl21():
     # a missing environment fails, because a check that cannot run is no pass; only a developer sets the variable
     if not PYTHON.exists():
         if os.environ.get("NIPSIZER_SKIP_HDL21") == "1":
-            pytest.skip("no .venv-hdl21, and NIPSIZER_SKIP_HDL21=1")
+            reason = os.environ.get("NIPSIZER_SKIP_HDL21_REASON", "NIPSIZER_SKIP_HDL21=1")
+            pytest.skip(f"not run, no .venv-hdl21: {reason}")
         pytest.fail("no .venv-hdl21: run 'make venv-hdl21' (or set NIPSIZER_SKIP_HDL21=1 to skip these tests)")
     return PYTHON
 

@@ -27,7 +27,7 @@ The circuit, its layout and its results are described in `doc/tia.rst`, and the 
 | IHP SG13G2 PDK | under `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`) |
 | signoff | the sign-off command installed on the machine |
 
-The Python packages (numpy, scipy, optuna, spicelib, klayout and pytest) are installed from PyPI into `.venv`. Hdl21 and ihp-hdl21 pin their own pydantic, so they are installed into a second environment, `.venv-hdl21`, at the versions listed in `nipsizer/generators/requirements.txt` (both 7.0.0). It is made with `python3` (3.11 on the CI machine), and hdl21 7.0.0 does not install on Python 3.13 or later, so on such a machine `make HDL21_BASE=python3.12 venv-hdl21` names another interpreter.
+The Python packages (numpy, scipy, optuna, spicelib, klayout and pytest) are installed from PyPI into `.venv`. Hdl21 and ihp-hdl21 pin their own pydantic, so they are installed into a second environment, `.venv-hdl21`, at the versions listed in `nipsizer/generators/requirements.txt` (both 7.0.0). hdl21 7.0.0 and its pinned pydantic_core install only on Python 3.12 or older, so the Makefile makes the environment with the first of `python3.12`, `python3.11` and `python3` that is older than 3.13 and can make a venv (`HDL21_BASE=NAME` names another). Where there is none, as on a Debian 13 machine with only the system Python, `make` writes `build/cells/tia.spice` with the plain writer and prints one line saying that the Hdl21 rebuild did not run and why, and `make test` reports the Hdl21 tests as skipped with that reason. `make venv-hdl21` then fails with the same line, and so does `.ci/run`, which builds that environment by name.
 
 klayout-pex 0.6.12 requires Python 3.12 or later, which the project's 3.11 is not, so it is installed into a third environment, `.venv-kpex`, at the versions listed in `nipsizer/pex/requirements.txt`. It is made with `KPEX_PYTHON` (default `python3.13`, which Debian 13 packages as python3.13 and python3.13-venv), and CI installs those two packages when `python3.13` cannot make an environment.
 
@@ -35,13 +35,13 @@ klayout-pex 0.6.12 requires Python 3.12 or later, which the project's 3.11 is no
 
 | Target | Result |
 |---|---|
-| `all` (default) | `venv`, `venv-hdl21`, `designs/tia.json` (searched only when missing), `netlist`, `layout` and `signoff`, in that order |
+| `all` (default) | `venv`, `venv-hdl21`, `designs/tia.json` (searched only when missing), `netlist`, `layout`, `tile` and `signoff`, in that order; the default goal stays `all` whatever the studies' own makefiles define |
 | `size` | the least-area search from the hand-sized point `designs/tia_hand.json`, which rewrites `designs/tia.json` (about 20 minutes on eight cores) |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
 | `venv-hdl21` | `.venv-hdl21` with the pinned Hdl21 packages |
 | `venv-kpex` | `.venv-kpex` with the pinned klayout-pex packages |
 | `netlist` | `cells/tia.spice`, `cells/tia_bias.spice` and `benches/vgs.sp` from `designs/tia.json` (or `DESIGN=`), and `signoff/parts/tia_mismatch.toml` from the corners of the limits file, all by the plain writer |
-| `netlist-hdl21` | `build/cells/tia.spice` from the same design point through Hdl21, which the sign-off compares with `cells/tia.spice` |
+| `netlist-hdl21` | `build/cells/tia.spice` from the same design point through Hdl21 (through the plain writer where no interpreter for Hdl21 is found), which the sign-off compares with `cells/tia.spice` |
 | `layout` | `build/gds/tia.gds` from the same design point, drawn by KLayout through `nipsizer layout` |
 | `tile` | `build/gds/tia_tile2.gds`, two cells of `build/gds/tia.gds` at the 20 um row pitch sharing vref, vdd and vss, drawn by `nipsizer tile` |
 | `guard-ring` | `layout`, then `nipsizer guard-ring` on the n-tap ring of the pair and the p-tap rings of its load, of the row of M8, M1 and M9 and of M2 |
@@ -49,7 +49,7 @@ klayout-pex 0.6.12 requires Python 3.12 or later, which the project's 3.11 is no
 | `signoff` | `netlist`, `netlist-hdl21` and `layout`, then `signoff run signoff/tia.toml`, which writes its reports to `build/signoff/tia/` |
 | `vgs-check` | the gate-source voltage of every transistor at tt, schematic against extracted netlist, within 10 mV |
 | `tables` | the gm/ID and resistor tables of every corner of `signoff/tia.limits.toml` in `build/tables/`, with one deck per core at a time or `JOBS` decks when given |
-| `test` | both environments, then the tests in `tests/` and `studies/` |
+| `test` | both environments, then the tests in `tests/` and `studies/`, with the reason of every skipped test printed |
 | `pex-compare` | `venv`, `venv-kpex` and `layout`, then the klayout-pex extraction of the cell beside Magic's in `studies/pex_klayout` (not run in CI) |
 | `study-NAME` | the study in `studies/NAME`, which writes its results file there (not run in CI) |
 | `clean` | removes the layout, simulation and sign-off outputs under `build/` |
