@@ -275,6 +275,21 @@ def test_metal_cut_into_pieces(tmp_path, cuts):
     assert 1 <= cut_off < pieces
 
 
+def test_metal_pieces_joined_on_metal2(tmp_path):
+    # cuts between contacts on both sides leave an upper and a lower piece, and a metal2 strap on the left side
+    # ties the upper one to the lower one, which holds the vdd label
+    sketch = pair_cell()
+    for left, right in ((INNER[0] - WIDTH - 0.1, INNER[0] + 0.1), (INNER[2] - 0.1, INNER[2] + WIDTH + 0.1)):
+        sketch.erase("metal1", db.DBox(left, 0.4, right, 0.6))
+    assert failures(sketch, tmp_path) == ["1 of the 2 metal1 pieces on the ring reach vdd only through the tap"]
+
+    x = INNER[0] - WIDTH / 2
+    for y in (0.0, 1.0):
+        sketch.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    sketch.box("metal2", INNER[0] - WIDTH, -0.2, INNER[0], 1.2)
+    assert failures(sketch, tmp_path) == []
+
+
 def test_other_net_through_stack(tmp_path):
     sketch = pair_cell()
     for layer, box in (("via1", (0.4, -1.4, 0.6, -1.2)), ("metal2", (0.2, -1.6, 0.8, 5.0)), ("via2", (0.4, 4.6, 0.6, 4.8)),
