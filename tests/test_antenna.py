@@ -1,4 +1,8 @@
+import os
+import random
 import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -61,6 +65,12 @@ def run_cli(capsys, *arguments):
     return status, captured.out, captured.err
 
 
+def nipsizer(*words):
+    return subprocess.run([sys.executable, "-m", "nipsizer", *map(str, words)], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, timeout=300)
+
+
 def test_long_metal_on_a_bare_gate_fails(tmp_path, capsys):
     layout = gate_cell(tmp_path / "long.gds", 100.0)
     status, out, err = run_cli(capsys, layout, "--folder", tmp_path / "runs")
@@ -117,6 +127,17 @@ def test_missing_layout_fails(tmp_path, capsys):
     status, _, err = run_cli(capsys, tmp_path / "none.gds", "--folder", tmp_path / "runs")
     assert status == 2
     assert "none.gds: no such file" in err
+
+
+def test_unreadable_layout_is_refused_with_one_line(tmp_path):
+    layout = tmp_path / "random.gds"
+    layout.write_bytes(random.Random(15).randbytes(4096))
+    done = nipsizer("antenna", layout, "--folder", tmp_path / "runs")
+    assert done.returncode == 2, done.stderr
+    assert done.stdout == ""
+    [line] = done.stderr.splitlines()
+    assert line.startswith(f"nipsizer: {layout}: not a readable layout ("), line
+    assert not (tmp_path / "runs").exists()
 
 
 def test_layout_without_gates_fails(tmp_path, capsys):
