@@ -1,7 +1,10 @@
 import copy
 import json
 import math
+import os
 import shutil
+import subprocess
+import sys
 
 import pytest
 
@@ -462,6 +465,23 @@ def test_twenty_trials_on_one_worker(tmp_path):
 def test_search_refuses_a_negative_count(tmp_path):
     with pytest.raises(NipsizerError, match="must be 0 or more"):
         optimise.search(trials=-1, folder=tmp_path)
+
+
+def test_row_sweeping_two_conditions_is_refused_before_any_run(tmp_path):
+    text = (ROOT / optimise.LIMITS).read_text()
+    old = 'at = {cin = "0.2p"}'
+    assert text.index(old) < text.index('name = "zt_flatness"')
+    limits = tmp_path / "swept.limits.toml"
+    limits.write_text(text.replace(old, 'at = {rsrc = ["1k", "100k"], cin = ["0.1p", "0.2p"]}', 1))
+    folder = tmp_path / "search"
+    done = subprocess.run([sys.executable, "-m", "nipsizer", "size", "tia", "--trials", "0", "--limits", str(limits),
+                           "--folder", str(folder), "-o", str(tmp_path / "tia.json")], cwd=ROOT,
+                          env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 2, done.stderr
+    [line] = done.stderr.splitlines()
+    assert line == f"nipsizer: {limits}: row rin sweeps more than one condition"
+    assert not folder.exists()
 
 
 # winner
