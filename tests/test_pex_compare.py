@@ -245,3 +245,71 @@ def test_floating_node_needs_a_tie_of_at_least_a_gigaohm(ohm, floating, monkeypa
     text = f".subckt tia in sense vref out ibias vdd vss\nC1 body in 2f\nR1 body 0 {ohm}\n.ends tia\n"
     found = study.capacitance(study.read_cell(text, "magic.spice"), study.magic_net)
     assert found.floating == pytest.approx(floating)
+
+
+# every listed net once, with the layout names of pex_match.lvsdb.gz on kpex's side
+MAGIC_NETS = """* tia, extracted by Magic
+.subckt tia in sense vref out ibias vdd vss
+X0 vdd__label5xt11 pbias g2__a_800_21077t3 vdd sg13_lv_pmos w=3.73u l=1.5u pre_layout=0
+X15 cz g2__a_800_21077t7 cap_cmim l=11.25u w=11.25u
+C0 in__label0xt1 vss 3f
+C1 sense vref 0.5f
+C2 out__label3xt0 g2 1.25f
+C3 ibias vss 0.75f
+C4 x__a_1200_300 tail 2f
+C5 cz pbias 0.25f
+C6 nbias ncas 1.5f
+C7 vdd vss 4f
+C8 net_4_43_13 vss 2f
+R0 g2 g2__a_800_21077t3 10.3
+R1 x x__a_1200_300 20
+Rfloat5 net_4_43_13 0 1e15
+.ends tia
+"""
+
+KPEX_NETS = """*** NGSPICE file created by KLayout-PEX
+.SUBCKT tia ibias in out vdd sense vref vss
+X$1 \\$12 \\$8 vdd vdd sg13_lv_pmos w=3.73e-06 l=1.5e-06
+X$2 \\$15.P0.MIM \\$12.P0.Metal5 cap_cmim w=1.125e-05 l=1.125e-05 m=1
+Cext_1 in.P1.nSD vss 2.5f
+Cext_2 sense vref 0.75f
+Cext_3 out \\$12.P0.Metal5 1f
+Cext_4 ibias vss 0.5f
+Cext_5 \\$14 \\$18.P0.Metal1 2.25f
+Cext_6 \\$15 \\$8 0.5f
+Cext_7 \\$6 \\$9 1.25f
+Cext_8 vdd.$175.Metal2 vss 4.5f
+Cext_9 \\$99 vss 0.5f
+Cext_10 vref \\$6 0.1f
+Rext_1 \\$12 \\$12.P0.Metal5 1.29
+Rext_2 \\$99 0 1e9
+.ENDS tia
+"""
+
+
+def test_capacitance_table_gives_kpex_less_magic():
+    names = study.layout_names(CASES / "pex_match.lvsdb.gz")
+    capacitances = {"magic": study.capacitance(study.read_cell(MAGIC_NETS, "magic.spice"), study.magic_net),
+                    "kpex": study.capacitance(study.read_cell(KPEX_NETS, "kpex.spice"),
+                                              lambda node: study.kpex_net(node, names))}
+    assert study.capacitance_table(capacitances) == [
+        ("net", "Magic (fF)", "kpex (fF)", "kpex - Magic (fF)"),
+        ("in", "3.00", "2.50", "-0.50"),
+        ("sense", "0.50", "0.75", "+0.25"),
+        ("vref", "0.50", "0.85", "+0.35"),
+        ("out", "1.25", "1.00", "-0.25"),
+        ("ibias", "0.75", "0.50", "-0.25"),
+        ("g2", "1.25", "1.00", "-0.25"),
+        ("x", "2.00", "2.25", "+0.25"),
+        ("cz", "0.25", "0.50", "+0.25"),
+        ("tail", "2.00", "2.25", "+0.25"),
+        ("pbias", "0.25", "0.50", "+0.25"),
+        ("nbias", "1.50", "1.35", "-0.15"),
+        ("ncas", "1.50", "1.25", "-0.25"),
+        ("vdd", "4.00", "4.50", "+0.50"),
+        ("vss", "7.75", "7.50", "-0.25"),
+        ("on floating nodes", "2.00", "0.50", "-1.50"),
+        ("all capacitors", "15.25", "13.85", "-1.40"),
+        ("capacitors", "9", "10", "+1"),
+        ("resistors", "3", "2", "-1"),
+    ]
