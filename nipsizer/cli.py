@@ -4,8 +4,15 @@ import sys
 from nipsizer import NipsizerError
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument errors on one line, like every other refusal; the subcommands' parsers are of this class too."""
+
+    def error(self, message):
+        self.exit(2, f"nipsizer: {message} (see {self.prog} --help)\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="nipsizer", description="size, lay out and sign off analog blocks on IHP SG13G2")
+    parser = Parser(prog="nipsizer", description="size, lay out and sign off analog blocks on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write the schematic netlist of a design point")
