@@ -68,12 +68,14 @@ netlist-hdl21: $(HDL21_VENV)
 layout: build/gds/tia.gds
 
 build/gds/tia.gds: $(VENV) $(DESIGN) signoff/tia.limits.toml $(wildcard nipsizer/*.py nipsizer/layout/*.py)
+	mkdir -p $(@D)
 	$(PYTHON) -m nipsizer layout $(DESIGN) -o $@
 
 # two channels at the row pitch, for the sign-off's DRC and LVS of the abutment
 tile: build/gds/tia_tile2.gds
 
 build/gds/tia_tile2.gds: build/gds/tia.gds nipsizer/layout/tile.py
+	mkdir -p $(@D)
 	$(PYTHON) -m nipsizer tile build/gds/tia.gds -o $@
 
 # the n-tap ring of the pair and its dummies, and the p-tap rings of its load, of the input devices' rows

@@ -164,6 +164,8 @@ def main(argv=None):
 def hand_check(args):
     from nipsizer import files, hand
 
+    if args.output:
+        files.check_target(args.output)
     prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, args.corner)
     command = f"nipsizer hand {args.design} --tables {args.tables} --limits {args.limits} --corner {args.corner}"
     lines = [f"hand prediction of {args.design} at {args.corner}, written by '{command}'", "", hand.table(found), "",
@@ -225,9 +227,11 @@ def size_cell(args):
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
                f"--study {args.study} --sampler {args.sampler} --hand {args.hand} -o {args.output}")
+    config = spec.load(args.config)
+    files.check_target(args.output)
     study = optimise.search(args.trials, args.seed, args.jobs, args.storage, args.study, args.folder, args.limits,
                             args.hand, args.sampler, command)
-    trial, refused = optimise.finalists(study, spec.load(args.config), args.folder)
+    trial, refused = optimise.finalists(study, config, args.folder)
     for loser, missed in refused:
         print(f"trial {loser.number} ({loser.value:.1f} um2) misses {', '.join(missed)} at the corners of "
               f"{args.config}")
@@ -243,7 +247,7 @@ def size_cell(args):
 
     winner = optimise.winner_point(study, trial, command)
     hand = json.loads(Path(args.hand).read_text())
-    text, _ = optimise.report(spec.load(args.config), {"hand": hand, "winner": winner}, args.folder)
+    text, _ = optimise.report(config, {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
     files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")

@@ -15,6 +15,17 @@ def write_bytes(path, data):
     replace_together({path: data})
 
 
+def check_target(path):
+    """Refuses a file that cannot be replaced: a folder, or a file whose folder is missing or takes no new file."""
+    target = Path(os.path.realpath(path))
+    if target.is_dir():
+        raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
+    try:
+        os.unlink(_temporary(target))
+    except OSError as error:
+        raise _naming(error, path) from None
+
+
 def replace_together(contents):
     """Replace every file of {path: text or bytes} whole, or leave every one of them as it was."""
     # a link stays a link, and its target file is replaced

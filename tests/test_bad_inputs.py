@@ -1,6 +1,94 @@
+import shutil
+
 import pytest
 
-from test_cli_errors import nipsizer, refused
+from conftest import ROOT
+from test_cli_errors import nipsizer, refused, snapshot
+
+POINT = ROOT / "designs/tia_hand.json"
+LIMITS = ROOT / "signoff/tia.limits.toml"
+
+
+def tree(folder):
+    return sorted(folder.rglob("*")), snapshot(folder)
+
+
+def refuses(folder, culprit, *words, **options):
+    """One refusal naming the culprit, with every file and folder under folder left as it was."""
+    before = tree(folder)
+    line = refused(nipsizer(*words, **options), culprit)
+    assert tree(folder) == before
+    return line
+
+
+def copy(source, folder, name=None):
+    target = folder / (name or source.name)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, target)
+    return target
+
+
+# missing output folders
+
+@pytest.mark.parametrize("command", ["mismatch-rows", "layout", "tile", "hand", "size"])
+def test_missing_output_folder(tmp_path, request, command):
+    missing = tmp_path / "missing" / "output"
+    point = copy(POINT, tmp_path)
+    if command == "tile":
+        words = ["tile", copy(request.getfixturevalue("drawn"), tmp_path), "-o", missing]
+    else:
+        words = {
+            "mismatch-rows": ["mismatch-rows", "-o", missing],
+            "layout": ["layout", point, "-o", missing],
+            "hand": ["hand", point, "--tables", tmp_path / "tables", "--folder", tmp_path / "run", "-o", missing],
+            "size": ["size", "tia", "--trials", "0", "--hand", point, "--folder", tmp_path / "search", "-o", missing],
+        }[command]
+    refuses(tmp_path, missing, *words)
+
+
+# tile and layout
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    if shutil.which("klayout") is None:
+        pytest.skip("klayout is not on PATH")
+    output = tmp_path_factory.mktemp("gds") / "tia.gds"
+    done = nipsizer("layout", ROOT / "designs/tia.json", "-o", output)
+    assert done.returncode == 0, done.stderr
+    return output
+
+
+def without_width_row(folder):
+    text = LIMITS.read_text()
+    target = folder / "nowidth.limits.toml"
+    target.write_text(text.replace('name = "width"', 'name = "cell_width"', 1))
+    return target
+
+
+@pytest.mark.parametrize("command", ["layout", "tile"])
+def test_limits_without_width_row(tmp_path, drawn, command):
+    limits = without_width_row(tmp_path)
+    output = copy(drawn, tmp_path, "output.gds")
+    source = copy(ROOT / "designs/tia.json", tmp_path) if command == "layout" else copy(drawn, tmp_path)
+    line = refuses(tmp_path, limits, command, source, "-o", output, "--limits", limits)
+    assert line.endswith("no single row width with a max")
+
+
+def test_tile_into_unwritable_folder(tmp_path, drawn):
+    cell = copy(drawn, tmp_path)
+    locked = tmp_path / "locked"
+    output = copy(drawn, locked, "tia_tile2.gds")
+    locked.chmod(0o555)
+    try:
+        line = refuses(tmp_path, output, "tile", cell, "-o", output, unprivileged=True)
+    finally:
+        locked.chmod(0o755)
+    assert line.endswith("permission denied")
+
+
+def test_tile_onto_a_folder(tmp_path, drawn):
+    cell = copy(drawn, tmp_path)
+    assert refuses(tmp_path, tmp_path, "tile", cell, "-o", tmp_path).endswith("is a directory")
 
 
 # argument errors

@@ -327,6 +327,7 @@ def test_layout_verb_takes_paths_from_the_callers_folder(tmp_path, monkeypatch):
 
     shutil.copy(POINT, tmp_path / "point.json")
     shutil.copy(ROOT / "signoff/tia.limits.toml", tmp_path / "tia.limits.toml")
+    (tmp_path / "out").mkdir()
     monkeypatch.chdir(tmp_path)
     assert cli.main(["layout", "point.json", "-o", "out/tia.gds", "--limits", "tia.limits.toml"]) == 0
     assert (tmp_path / "out/tia.gds").is_file()

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from nipsizer import NipsizerError, kit
+from nipsizer import NipsizerError, design as design_module, files, kit, spec
 
 ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "nipsizer/layout/tia.py"
@@ -16,6 +16,9 @@ def draw(design, output, limits=LIMITS):
 
 
 def main(design, output, limits=LIMITS):
+    design_module.load(design)
+    spec.load(limits).bound("width", "max")
+    files.check_target(output)
     done = draw(design, output, limits)
     print(done.stdout, end="")
     if done.returncode != 0:
@@ -30,6 +33,9 @@ def tile(cell, output, limits=LIMITS, name="tia_tile2"):
 
 
 def tile_main(cell, output, limits=LIMITS):
+    Path(cell).open("rb").close()
+    spec.load(limits).bound("width", "max")
+    files.check_target(output)
     done = tile(cell, output, limits)
     print(done.stdout, end="")
     if done.returncode != 0:
