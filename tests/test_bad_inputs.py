@@ -91,6 +91,17 @@ def test_tile_onto_a_folder(tmp_path, drawn):
     assert refuses(tmp_path, tmp_path, "tile", cell, "-o", tmp_path).endswith("is a directory")
 
 
+def test_tile_of_a_file_that_is_no_layout(tmp_path, drawn):
+    cell = copy(LIMITS, tmp_path, "cell.gds")
+    output = copy(drawn, tmp_path, "tia_tile2.gds")
+    before = tree(tmp_path)
+    done = nipsizer("tile", cell, "-o", output)
+    line = refused(done, cell)
+    assert tree(tmp_path) == before
+    assert line.startswith(f"nipsizer: {cell}: the tile script failed: ") and "unknown format" in line
+    assert "ERROR" not in done.stdout
+
+
 # argument errors
 
 @pytest.mark.parametrize("words, message", [

@@ -306,7 +306,7 @@ def test_file_size_limit_keeps_the_old_layout(tmp_path):
     output.write_bytes(b"previous layout\n")
     done = draw_with_size_limit(POINT, output, 120)
     assert done.returncode != 0
-    assert "File too large" in done.stdout, done.stdout
+    assert done.stdout == f"nipsizer: {output}: file too large\n", done.stdout
     assert output.read_bytes() == b"previous layout\n"
     assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]
 

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from nipsizer import NipsizerError, design as design_module, files, kit, spec
@@ -6,6 +7,9 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = "nipsizer/layout/tia.py"
 TILE_SCRIPT = "nipsizer/layout/tile.py"
 LIMITS = ROOT / "signoff/tia.limits.toml"
+
+ERROR_LINE = re.compile(r"ERROR: (?:[\w.]+(?:Error|Exception): )?(.*)")
+OS_ERROR = re.compile(r"\[Errno \d+\] (.+): '(.+)'")
 
 
 def draw(design, output, limits=LIMITS):
@@ -19,10 +23,7 @@ def main(design, output, limits=LIMITS):
     design_module.load(design)
     spec.load(limits).bound("width", "max")
     files.check_target(output)
-    done = draw(design, output, limits)
-    print(done.stdout, end="")
-    if done.returncode != 0:
-        raise NipsizerError(f"{design}: the layout script failed with exit {done.returncode}")
+    finish(draw(design, output, limits), f"{design}: the layout script failed")
 
 
 def tile(cell, output, limits=LIMITS, name="tia_tile2"):
@@ -36,7 +37,27 @@ def tile_main(cell, output, limits=LIMITS):
     Path(cell).open("rb").close()
     spec.load(limits).bound("width", "max")
     files.check_target(output)
-    done = tile(cell, output, limits)
-    print(done.stdout, end="")
-    if done.returncode != 0:
-        raise NipsizerError(f"{cell}: the tile script failed with exit {done.returncode}")
+    finish(tile(cell, output, limits), f"{cell}: the tile script failed")
+
+
+def finish(done, failure):
+    """Prints the script's output and refuses a failed run with the script's reason.
+
+    klayout prints an uncaught exception on stdout as "ERROR: Type: message" with a backtrace after it, so the output
+    is cut before it and the last such line gives the reason.
+    """
+    lines = done.stdout.splitlines()
+    errors = [index for index, line in enumerate(lines) if ERROR_LINE.match(line)]
+    if done.returncode == 0 or not errors:
+        print(done.stdout, end="")
+        if done.returncode != 0:
+            raise NipsizerError(f"{failure} with exit {done.returncode}")
+        return
+
+    print("".join(f"{line}\n" for line in lines[:errors[0]]), end="")
+    reason = ERROR_LINE.match(lines[errors[-1]]).group(1)
+    named = OS_ERROR.fullmatch(reason)
+    if named:
+        text, path = named.groups()
+        raise NipsizerError(f"{path}: {text[:1].lower()}{text[1:]}")
+    raise NipsizerError(f"{failure}: {reason}")
