@@ -223,7 +223,7 @@ def size_cell(args):
     import json
     from pathlib import Path
 
-    from nipsizer import files, optimise, spec
+    from nipsizer import design, files, optimise, spec
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
                f"--study {args.study} --sampler {args.sampler} --hand {args.hand} -o {args.output}")
@@ -246,7 +246,7 @@ def size_cell(args):
         return 1
 
     winner = optimise.winner_point(study, trial, command)
-    hand = json.loads(Path(args.hand).read_text())
+    hand = design.load(args.hand).data
     text, _ = optimise.report(config, {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
     files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)

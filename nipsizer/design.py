@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from nipsizer import NipsizerError
-from nipsizer import kit
+from nipsizer import files, kit
 
 OPTIONS = {
     "amplifier": ("one_stage", "two_stage"),
@@ -31,7 +31,11 @@ class Design:
         self.source = source
         self.data = data
         self.cell = _field(data, "cell", str, source)
-        self.kit = kit.check_kit(_field(data, "kit", str, source))
+        name = _field(data, "kit", str, source)
+        try:
+            self.kit = kit.check_kit(name)
+        except NipsizerError as error:
+            raise NipsizerError(f"{source}: {error}") from None
         self.options = self._options()
         self.vref = _number(data, "vref", source)
         if not VREF_RANGE[0] <= self.vref <= VREF_RANGE[1]:
@@ -192,7 +196,7 @@ def _number(table, name, where):
 def load(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(files.read_text(path))
     except FileNotFoundError:
         raise NipsizerError(f"{path}: no such design point") from None
     except json.JSONDecodeError as error:

@@ -5,6 +5,16 @@ import shutil
 import tempfile
 from pathlib import Path
 
+from nipsizer import NipsizerError
+
+
+def read_text(path):
+    """The text of a UTF-8 file; other bytes are refused, naming the file."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise NipsizerError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+
 
 def write_text(path, text):
     """Replace one file whole, or leave it as it was."""

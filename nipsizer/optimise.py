@@ -542,7 +542,7 @@ def worker(index, share, study_name, storage, folder, limits_path, hand_path, se
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    hand = json.loads(Path(hand_path).read_text())
+    hand = design.load(hand_path).data
     study = optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
                               sampler=sampler(seed + index, kind))
     study.optimize(objective(limits_path, hand, folder), n_trials=share)
@@ -556,8 +556,7 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
 
     if trials < 0 or jobs < 1:
         raise NipsizerError(f"--trials {trials} must be 0 or more and --jobs {jobs} 1 or more")
-    hand = json.loads(Path(hand_path).read_text())
-    design.Design(hand, str(hand_path))
+    hand = design.load(hand_path).data
     limits = spec.load(limits_path)
     bounds(limits)
     folder = Path(folder)

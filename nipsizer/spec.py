@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from nipsizer import NipsizerError
-from nipsizer import kit
+from nipsizer import files, kit
 
 
 @dataclass(frozen=True)
@@ -61,7 +61,7 @@ def load(path):
 
 def _read(path):
     try:
-        return tomllib.loads(path.read_text())
+        return tomllib.loads(files.read_text(path))
     except FileNotFoundError:
         raise NipsizerError(f"{path}: no such limits file") from None
     except tomllib.TOMLDecodeError as error:

@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import pytest
@@ -7,6 +8,7 @@ from test_cli_errors import nipsizer, refused, snapshot
 
 POINT = ROOT / "designs/tia_hand.json"
 LIMITS = ROOT / "signoff/tia.limits.toml"
+ROWS = ROOT / "signoff/parts/tia_mismatch.toml"
 
 
 def tree(folder):
@@ -26,6 +28,76 @@ def copy(source, folder, name=None):
     target.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(source, target)
     return target
+
+
+def latin1(source, folder, old, new):
+    """A copy with a Latin-1 micro sign, as an editor set to Latin-1 leaves it."""
+    data = source.read_bytes()
+    assert old in data
+    target = folder / f"latin1_{source.name}"
+    target.write_bytes(data.replace(old, new, 1))
+    return target
+
+
+def limits_latin1(folder):
+    return latin1(LIMITS, folder, b"lock-in channel", b"lock-in channel at a 20 \xb5m pitch")
+
+
+def point_latin1(folder):
+    return latin1(POINT, folder, b"sized by hand", b"sized by hand with 0.5 \xb5m fingers")
+
+
+def nokit(folder):
+    data = json.loads(POINT.read_text())
+    data["kit"] = "nokit"
+    target = folder / "nokit.json"
+    target.write_text(json.dumps(data, indent=2) + "\n")
+    return target
+
+
+# files that are not UTF-8
+
+def test_limits_file_not_utf8(tmp_path):
+    limits = limits_latin1(tmp_path)
+    output = copy(ROWS, tmp_path)
+    line = refuses(tmp_path, limits, "mismatch-rows", "--limits", limits, "-o", output)
+    assert "not UTF-8" in line
+
+
+@pytest.mark.parametrize("command", ["check", "netlist", "layout", "sim"])
+def test_design_point_not_utf8(tmp_path, command):
+    point = point_latin1(tmp_path)
+    words = {
+        "check": ["check", point],
+        "netlist": ["netlist", point, "-o", copy(ROOT / "cells/tia.spice", tmp_path),
+                    "--bias", copy(ROOT / "cells/tia_bias.spice", tmp_path)],
+        "layout": ["layout", point, "-o", tmp_path / "tia.gds"],
+        "sim": ["sim", "ac", "--corner", "tt", "--design", point, "--folder", tmp_path / "run"],
+    }[command]
+    assert "not UTF-8" in refuses(tmp_path, point, *words)
+
+
+def test_hand_file_not_utf8(tmp_path):
+    hand = point_latin1(tmp_path)
+    output = copy(ROOT / "designs/tia.json", tmp_path / "designs")
+    line = refuses(tmp_path, hand, "size", "tia", "--trials", "0", "--hand", hand, "--folder", tmp_path / "search",
+                   "-o", output)
+    assert "not UTF-8" in line
+
+
+# a kit that nipsizer does not know
+
+def test_unknown_kit_in_design_point(tmp_path):
+    point = nokit(tmp_path)
+    assert "kit 'nokit' is not supported" in refuses(tmp_path, point, "check", point)
+
+
+def test_unknown_kit_in_hand_file(tmp_path):
+    hand = nokit(tmp_path)
+    output = copy(ROOT / "designs/tia.json", tmp_path / "designs")
+    line = refuses(tmp_path, hand, "size", "tia", "--trials", "1", "--hand", hand, "--folder", tmp_path / "search",
+                   "-o", output)
+    assert "kit 'nokit' is not supported" in line
 
 
 # missing output folders
