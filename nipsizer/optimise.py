@@ -5,6 +5,8 @@ import os
 import re
 import shutil
 import subprocess
+import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -490,6 +492,10 @@ def squash(violation):
     return violation / (1 + violation) if violation > 0 else violation
 
 
+def journal_path(folder, study):
+    return Path(folder, f"{study}.journal")
+
+
 def storage_for(storage, folder, study):
     """An RDB URL as given, or the journal file of the study under the folder."""
     import optuna
@@ -497,9 +503,75 @@ def storage_for(storage, folder, study):
 
     if storage:
         return storage
-    path = Path(folder, f"{study}.journal")
+    path = journal_path(folder, study)
     path.parent.mkdir(parents=True, exist_ok=True)
     return optuna.storages.JournalStorage(JournalFileBackend(str(path)))
+
+
+def check_journal(path):
+    """Refuses a journal that optuna could not replay whole; a missing one passes.
+
+    optuna skips a last line without its newline and then appends its next record onto it, which spoils the
+    journal for good, so a cut line is refused before optuna opens the file.
+    """
+    try:
+        lines = Path(path).read_bytes().split(b"\n")
+    except FileNotFoundError:
+        return
+    for number, line in enumerate(lines[:-1], start=1):
+        try:
+            record = json.loads(line)
+        except ValueError:
+            record = None
+        if not isinstance(record, dict) or "op_code" not in record:
+            raise NipsizerError(f"{path}: line {number} is not a record of an optuna journal")
+    if lines[-1]:
+        raise NipsizerError(f"{path}: line {len(lines)} is cut short, as a killed run leaves it")
+
+
+# optuna breaks a journal's lock after 30 s by force, with a warning every 10 s before
+LOCK_GRACE_S = 30.0
+
+
+def release_stale_lock(path):
+    """Removes the journal's lock once it is LOCK_GRACE_S old, with one line.
+
+    A younger lock is waited for, because a live run holds it only while it appends.
+    """
+    lock = Path(f"{path}.lock")
+    while True:
+        try:
+            age = time.time() - os.lstat(lock).st_mtime
+        except FileNotFoundError:
+            return
+        if age >= LOCK_GRACE_S:
+            try:
+                os.unlink(lock)
+            except FileNotFoundError:
+                return
+            print(f"nipsizer: {lock}: removed the lock that a run left {age:.0f} s ago", file=sys.stderr)
+            return
+        time.sleep(min(1.0, LOCK_GRACE_S - age))
+
+
+def stored_study(storage, folder, study_name):
+    """The stored study that --trials 0 picks from, read without writing to its storage."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    where = storage
+    if not storage:
+        where = journal_path(folder, study_name)
+        if not where.is_file():
+            raise NipsizerError(f"{where}: no such journal; --trials 0 picks from a stored study")
+        check_journal(where)
+    storage = storage_for(storage, folder, study_name)
+    if study_name not in optuna.get_all_study_names(storage):
+        raise NipsizerError(f"{where}: holds no study {study_name}")
+    study = optuna.load_study(study_name=study_name, storage=storage)
+    if not study.trials:
+        raise NipsizerError(f"{where}: study {study_name} holds no trials")
+    return study
 
 
 def sampler(seed, kind="tpe"):
@@ -550,7 +622,10 @@ def worker(index, share, study_name, storage, folder, limits_path, hand_path, se
 
 def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, folder=FOLDER, limits_path=LIMITS,
            hand_path=HAND, kind="tpe", command=None):
-    """Run the study to a fixed count of new trials, split over jobs worker processes; returns the study."""
+    """Run the study to a fixed count of new trials, split over jobs worker processes; returns the study.
+
+    With no new trials the stored study is returned as it is, and nothing is written to its storage.
+    """
     import optuna
     from concurrent.futures import ProcessPoolExecutor
 
@@ -560,6 +635,11 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
     limits = spec.load(limits_path)
     bounds(limits)
     folder = Path(folder)
+    if trials == 0:
+        return stored_study(storage, folder, study_name)
+    if not storage:
+        check_journal(journal_path(folder, study_name))
+        release_stale_lock(journal_path(folder, study_name))
     gmid.build(limits_path, ["tt"], folder / "tables", jobs=1, runs=folder / "tables" / "run", parts=("res",))
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -571,8 +651,6 @@ def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, 
         study.set_user_attr("command", command or f"optimise.search(trials={trials}, seed={seed}, jobs={jobs})")
         study.enqueue_trial(hand_params(hand))
 
-    if trials == 0:
-        return study
     shares = [trials // jobs + (1 if index < trials % jobs else 0) for index in range(jobs)]
     arguments = (study_name, storage, str(folder), str(limits_path), str(hand_path), seed, kind)
     if jobs == 1:

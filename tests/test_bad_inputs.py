@@ -1,9 +1,13 @@
 import json
+import os
+import random
 import shutil
+import time
 
 import pytest
 
 from conftest import ROOT
+from nipsizer import optimise
 from test_cli_errors import nipsizer, refused, snapshot
 
 POINT = ROOT / "designs/tia_hand.json"
@@ -98,6 +102,113 @@ def test_unknown_kit_in_hand_file(tmp_path):
     line = refuses(tmp_path, hand, "size", "tia", "--trials", "1", "--hand", hand, "--folder", tmp_path / "search",
                    "-o", output)
     assert "kit 'nokit' is not supported" in line
+
+
+# study journals
+
+def journal(path, study="tia", trials=2):
+    """A journal of one study with finished trials, as a search leaves it."""
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    storage = optuna.storages.JournalStorage(JournalFileBackend(str(path)))
+    made = optuna.create_study(study_name=study, storage=storage, direction="minimize")
+    for number in range(trials):
+        made.add_trial(optuna.trial.create_trial(value=300.0 + number))
+    return path
+
+
+@pytest.fixture
+def search(tmp_path):
+    """The search folder, beside a copy of the winner that a refused run leaves as it was."""
+    copy(ROOT / "designs/tia.json", tmp_path / "designs")
+    return tmp_path / "search"
+
+
+def size(folder, *words):
+    return ["size", "tia", *words, "--folder", folder, "-o", folder.parent / "designs/tia.json"]
+
+
+def left_lock(path, age_s):
+    """The journal's lock as a run leaves it, made age_s ago."""
+    lock = path.with_name(f"{path.name}.lock")
+    os.symlink(path, lock)
+    then = time.time() - age_s
+    os.utime(lock, (then, then), follow_symlinks=False)
+    return lock
+
+
+@pytest.mark.parametrize("trials", ["0", "1"])
+def test_journal_cut_short(tmp_path, search, trials):
+    path = journal(search / "tia.journal")
+    path.write_bytes(path.read_bytes()[:-25])
+    left_lock(path, 95)
+    line = refuses(tmp_path, path, *size(search, "--trials", trials))
+    assert line.endswith("is cut short, as a killed run leaves it")
+
+
+@pytest.mark.parametrize("trials", ["0", "1"])
+def test_journal_of_random_bytes(tmp_path, search, trials):
+    path = search / "tia.journal"
+    path.parent.mkdir()
+    path.write_bytes(random.Random(15).randbytes(4096))
+    assert "is not a record of an optuna journal" in refuses(tmp_path, path, *size(search, "--trials", trials))
+
+
+def test_pick_without_a_journal(tmp_path, search):
+    assert "no such journal" in refuses(tmp_path, search / "tia.journal", *size(search, "--trials", "0"))
+    assert not search.exists()
+
+
+def test_pick_from_an_empty_journal(tmp_path, search):
+    path = search / "tia.journal"
+    path.parent.mkdir()
+    path.touch()
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("holds no study tia")
+
+
+def test_pick_an_unknown_study(tmp_path, search):
+    path = journal(search / "tia.journal", study="other")
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("holds no study tia")
+
+
+def test_pick_from_a_study_without_trials(tmp_path, search):
+    path = journal(search / "tia.journal", trials=0)
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("study tia holds no trials")
+
+
+def test_pick_leaves_the_journal_as_it_was(tmp_path, search):
+    journal(search / "tia.journal")
+    before = tree(tmp_path)
+    done = nipsizer(*size(search, "--trials", "0"))
+    assert done.returncode == 1 and done.stderr == "nipsizer: no feasible trial in 2\n", done.stderr
+    assert tree(tmp_path) == before
+
+
+def test_stale_lock_is_removed_with_one_line(tmp_path, capsys):
+    path = journal(tmp_path / "tia.journal")
+    lock = left_lock(path, 95)
+    optimise.release_stale_lock(path)
+    assert not os.path.lexists(lock)
+    assert capsys.readouterr().err == f"nipsizer: {lock}: removed the lock that a run left 95 s ago\n"
+
+
+def test_young_lock_is_waited_for(tmp_path, capsys, monkeypatch):
+    path = journal(tmp_path / "tia.journal")
+    lock = left_lock(path, 0)
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        if len(waits) == 3:
+            lock.unlink()
+
+    monkeypatch.setattr(optimise.time, "sleep", sleep)
+    optimise.release_stale_lock(path)
+    assert len(waits) == 3 and all(0 < seconds <= 1 for seconds in waits)
+    assert capsys.readouterr().err == ""
 
 
 # missing output folders
