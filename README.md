@@ -77,7 +77,9 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
-When a command refuses its input or cannot write a file, it prints a message that starts with `nipsizer: ` on stderr and exits with status 2. A message about a file names that file, on one line. Every file is written to a temporary file in its target's folder and renamed into place, and `nipsizer netlist` replaces the netlist and the bias file together or leaves both as they were.
+When a command refuses its input or cannot write a file, it prints one line that starts with `nipsizer: ` on stderr and exits with status 2. A message about a file names that file. An error in the arguments is given in the same form, with a pointer to the command's `--help` in place of the usage text. Limits files, configurations and design points are read as UTF-8. `nipsizer layout` and `nipsizer tile` check their inputs before KLayout starts, and a failure inside the KLayout script is reported by the reason that the script gives.
+
+The folder of an output file (`-o`, `--bias` or `--vgs`) must already exist, and every command refuses a missing one. Folders for runs, tables and journals (`--folder`, `--runs` and the `-o` of `nipsizer tables`) are created when they are missing. Every file is written to a temporary file in its target's folder and renamed into place, and `nipsizer netlist` replaces the netlist and the bias file together or leaves both as they were.
 
 `nipsizer sim` is meant for design work. It loads only the MOS, resistor and capacitor corner sections of the kit, while signoff loads the whole corner set, so its figures can differ slightly from the sign-off values. Each run uses one ngspice thread and leaves its deck and log in `build/sim/BENCH/CORNER/`. A bench parameter that the specification gives a single value is set from it, and one that takes several values must be chosen with `--param`.
 
@@ -120,7 +122,9 @@ A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias
 
 A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
 
-The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study without new trials. The winner is written with the commands, seed, trial count and commit in its `made_by` field, and is signed off like any design point. A search that is killed leaves `build/search/STUDY.journal.lock` behind, which must be removed before the study is used again.
+The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study without new trials and writes nothing to the study. It refuses a missing journal, a study that the journal or database does not hold, and a study without trials. The winner is written with the commands, seed, trial count and commit in its `made_by` field, and is signed off like any design point.
+
+A search that is killed can leave the last line of the journal cut short. Such a journal, or one that holds anything but optuna's records, is refused and left as it is, because optuna would append its next record to the cut line and could not read the journal again. A killed search can also leave `build/search/STUDY.journal.lock` behind. The next run that adds trials removes the lock once it is 30 s old, the grace period that optuna itself waits before it breaks a lock, and prints one line on stderr when it does. A younger lock is waited for, because a live run holds it only while it appends.
 
 `benchmarks/search_speedup.py` times 40 trials on one, two and four workers and counts the trials to the first feasible point for TPE and for random sampling.
 
