@@ -4,8 +4,15 @@ import sys
 from nipsizer import NipsizerError
 
 
+class Parser(argparse.ArgumentParser):
+    """Argument errors on one line, like every other refusal; the subcommands' parsers are of this class too."""
+
+    def error(self, message):
+        self.exit(2, f"nipsizer: {message} (see {self.prog} --help)\n")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="nipsizer", description="size, lay out and sign off analog blocks on IHP SG13G2")
+    parser = Parser(prog="nipsizer", description="size, lay out and sign off analog blocks on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write the schematic netlist of a design point")
@@ -157,6 +164,8 @@ def main(argv=None):
 def hand_check(args):
     from nipsizer import files, hand
 
+    if args.output:
+        files.check_target(args.output)
     prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, args.corner)
     command = f"nipsizer hand {args.design} --tables {args.tables} --limits {args.limits} --corner {args.corner}"
     lines = [f"hand prediction of {args.design} at {args.corner}, written by '{command}'", "", hand.table(found), "",
@@ -214,13 +223,15 @@ def size_cell(args):
     import json
     from pathlib import Path
 
-    from nipsizer import files, optimise, spec
+    from nipsizer import design, files, optimise, spec
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
                f"--study {args.study} --sampler {args.sampler} --hand {args.hand} -o {args.output}")
+    config = spec.load(args.config)
+    files.check_target(args.output)
     study = optimise.search(args.trials, args.seed, args.jobs, args.storage, args.study, args.folder, args.limits,
                             args.hand, args.sampler, command)
-    trial, refused = optimise.finalists(study, spec.load(args.config), args.folder)
+    trial, refused = optimise.finalists(study, config, args.folder)
     for loser, missed in refused:
         print(f"trial {loser.number} ({loser.value:.1f} um2) misses {', '.join(missed)} at the corners of "
               f"{args.config}")
@@ -235,8 +246,8 @@ def size_cell(args):
         return 1
 
     winner = optimise.winner_point(study, trial, command)
-    hand = json.loads(Path(args.hand).read_text())
-    text, _ = optimise.report(spec.load(args.config), {"hand": hand, "winner": winner}, args.folder)
+    hand = design.load(args.hand).data
+    text, _ = optimise.report(config, {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
     files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")

@@ -5,6 +5,16 @@ import shutil
 import tempfile
 from pathlib import Path
 
+from nipsizer import NipsizerError
+
+
+def read_text(path):
+    """The text of a UTF-8 file; other bytes are refused, naming the file."""
+    try:
+        return Path(path).read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise NipsizerError(f"{path}: not UTF-8 text ({error.reason} at byte {error.start})") from None
+
 
 def write_text(path, text):
     """Replace one file whole, or leave it as it was."""
@@ -13,6 +23,17 @@ def write_text(path, text):
 
 def write_bytes(path, data):
     replace_together({path: data})
+
+
+def check_target(path):
+    """Refuses a file that cannot be replaced: a folder, or a file whose folder is missing or takes no new file."""
+    target = Path(os.path.realpath(path))
+    if target.is_dir():
+        raise IsADirectoryError(errno.EISDIR, os.strerror(errno.EISDIR), str(path))
+    try:
+        os.unlink(_temporary(target))
+    except OSError as error:
+        raise _naming(error, path) from None
 
 
 def replace_together(contents):

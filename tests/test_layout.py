@@ -306,7 +306,7 @@ def test_file_size_limit_keeps_the_old_layout(tmp_path):
     output.write_bytes(b"previous layout\n")
     done = draw_with_size_limit(POINT, output, 120)
     assert done.returncode != 0
-    assert "File too large" in done.stdout, done.stdout
+    assert done.stdout == f"nipsizer: {output}: file too large\n", done.stdout
     assert output.read_bytes() == b"previous layout\n"
     assert [path.name for path in tmp_path.iterdir()] == ["tia.gds"]
 
@@ -327,6 +327,7 @@ def test_layout_verb_takes_paths_from_the_callers_folder(tmp_path, monkeypatch):
 
     shutil.copy(POINT, tmp_path / "point.json")
     shutil.copy(ROOT / "signoff/tia.limits.toml", tmp_path / "tia.limits.toml")
+    (tmp_path / "out").mkdir()
     monkeypatch.chdir(tmp_path)
     assert cli.main(["layout", "point.json", "-o", "out/tia.gds", "--limits", "tia.limits.toml"]) == 0
     assert (tmp_path / "out/tia.gds").is_file()
