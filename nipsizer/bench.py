@@ -21,7 +21,7 @@ def simulate(bench_path, corner, folder, cell, netlists, params, wanted):
     """Figures of one bench at one corner, run in its own folder on the given cells/ files."""
     bench_path, folder = Path(bench_path), Path(folder)
     try:
-        lines = bench_path.read_text().splitlines()
+        lines = files.read_text(bench_path).splitlines()
     except FileNotFoundError:
         raise NipsizerError(f"{bench_path}: no such bench") from None
     folder.mkdir(parents=True, exist_ok=True)

@@ -300,3 +300,14 @@ def test_argument_errors_take_one_line(words, message):
 def test_help_still_works():
     done = nipsizer("size", "--help")
     assert done.returncode == 0 and done.stdout.startswith("usage: nipsizer size")
+
+
+def test_bench_not_utf8(tmp_path):
+    from nipsizer import NipsizerError, bench, spec
+
+    deck = tmp_path / "latin1.sp"
+    deck.write_bytes("* r\u00e9sistance bench\n.end\n".encode("latin-1"))
+    corner = spec.corner(spec.load(ROOT / "signoff/tia.limits.toml"), "tt")
+    with pytest.raises(NipsizerError, match=rf"^{deck}: not UTF-8"):
+        bench.simulate(deck, corner, tmp_path / "run", "tia", {}, {}, ["x"])
+    assert not (tmp_path / "run").exists()
