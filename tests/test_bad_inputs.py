@@ -81,12 +81,14 @@ def test_design_point_not_utf8(tmp_path, command):
     assert "not UTF-8" in refuses(tmp_path, point, *words)
 
 
-def test_hand_file_not_utf8(tmp_path):
-    hand = point_latin1(tmp_path)
+def search_refuses(tmp_path, hand, trials):
     output = copy(ROOT / "designs/tia.json", tmp_path / "designs")
-    line = refuses(tmp_path, hand, "size", "tia", "--trials", "0", "--hand", hand, "--folder", tmp_path / "search",
+    return refuses(tmp_path, hand, "size", "tia", "--trials", trials, "--hand", hand, "--folder", tmp_path / "search",
                    "-o", output)
-    assert "not UTF-8" in line
+
+
+def test_hand_file_not_utf8(tmp_path):
+    assert "not UTF-8" in search_refuses(tmp_path, point_latin1(tmp_path), "0")
 
 
 # a kit that nipsizer does not know
@@ -97,11 +99,7 @@ def test_unknown_kit_in_design_point(tmp_path):
 
 
 def test_unknown_kit_in_hand_file(tmp_path):
-    hand = nokit(tmp_path)
-    output = copy(ROOT / "designs/tia.json", tmp_path / "designs")
-    line = refuses(tmp_path, hand, "size", "tia", "--trials", "1", "--hand", hand, "--folder", tmp_path / "search",
-                   "-o", output)
-    assert "kit 'nokit' is not supported" in line
+    assert "kit 'nokit' is not supported" in search_refuses(tmp_path, nokit(tmp_path), "1")
 
 
 # study journals
