@@ -31,7 +31,9 @@ def main(argv=None):
         if done.returncode != 0:
             sys.exit(f"tables_time: --jobs {jobs} failed: {done.stderr.strip()}")
         decks = len(list((output / "run").iterdir()))
-        print(f"jobs {jobs}: {decks} decks in {seconds:.1f} s")
+        tables = sorted(output.glob("*.npz"))
+        size = sum(path.stat().st_size for path in tables)
+        print(f"jobs {jobs}: {decks} decks in {seconds:.1f} s, {len(tables)} tables of {size / 1e6:.1f} MB")
 
 
 if __name__ == "__main__":
