@@ -1,4 +1,4 @@
-* tia small-signal figures for the hand prediction: device gm and gds, pair gain, rin at 1 kHz, loop pole
+* tia small-signal figures for the hand prediction: device gm and gds, pair gain, rin at 1 kHz and 1 MHz, loop pole
 .include cells/tia_bias.spice
 .param rsrc=1k
 
@@ -64,6 +64,7 @@ if hit gt 0
   let pair_gain = mag(ac1.pair[0])
   let second_gain = mag(ac1.second[0])
   meas ac rin_1k_ohm find vm(in_rin) at=1k
+  meas ac rin_1m_ohm find vm(in_rin) at=1meg
   print pole_hz loop_gain pair_gain second_gain
 else
   echo no 3 dB fall of the loop gain

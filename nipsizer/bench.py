@@ -1,3 +1,4 @@
+import importlib.util
 from pathlib import Path
 
 from nipsizer import NipsizerError, files, ngspice, spec
@@ -34,3 +35,12 @@ def simulate(bench_path, corner, folder, cell, netlists, params, wanted):
         return ngspice.figures(output, wanted)
     except NipsizerError as error:
         raise NipsizerError(f"{bench_path}: {error} (log {folder / ngspice.LOG})") from None
+
+
+def sat_margins():
+    """The margins() of benches/sat_margin.py, the sign-off's own reader of VDS - VDsat in the op bench's log."""
+    path = Path(__file__).resolve().parents[1] / "benches/sat_margin.py"
+    module_spec = importlib.util.spec_from_file_location("sat_margin", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module.margins

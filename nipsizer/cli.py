@@ -56,7 +56,8 @@ def main(argv=None):
     hand.add_argument("design")
     hand.add_argument("--tables", default="build/tables", help="folder of the gm/ID and resistor tables")
     hand.add_argument("--limits", default="signoff/tia.limits.toml")
-    hand.add_argument("--corner", default="tt")
+    hand.add_argument("--corner", dest="corners", action="append", metavar="NAME",
+                      help="a corner of the limits file, may be repeated (default tt)")
     hand.add_argument("--folder", default="build/sim/hand", help="parent of the run folders")
     hand.add_argument("-o", "--output", help="also write the table here")
 
@@ -166,18 +167,24 @@ def hand_check(args):
 
     if args.output:
         files.check_target(args.output)
-    prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, args.corner)
-    command = f"nipsizer hand {args.design} --tables {args.tables} --limits {args.limits} --corner {args.corner}"
-    lines = [f"hand prediction of {args.design} at {args.corner}, written by '{command}'", "", hand.table(found), "",
-             "bound of DR-1 on the standing current through r, with out 0.1 V above in",
-             *(f"{name:<16} {value * 1e6:12.4g} uA" for name, value in prediction.bounds.items())]
+    corners = args.corners or ["tt"]
+    command = (f"nipsizer hand {args.design} --tables {args.tables} --limits {args.limits} "
+               + " ".join(f"--corner {name}" for name in corners))
+    lines = [f"hand prediction of {args.design}, written by '{command}'"]
+    outside = []
+    for name in corners:
+        prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, name)
+        lines += ["", f"at {name}", "", hand.table(found)]
+        outside += [f"{row.name} at {name}" for row in found if not row.inside]
+    lines += ["", "bound of DR-1 on the standing current through r, with out 0.1 V above in",
+              *(f"{name:<16} {value * 1e6:12.4g} uA" for name, value in prediction.bounds.items())]
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.output:
         files.write_text(args.output, text)
-    outside = [row.name for row in found if not row.inside]
     if outside:
-        print(f"nipsizer: {len(outside)} of {len(found)} figures lie outside their band: {', '.join(outside)}",
+        total = len(found) * len(corners)
+        print(f"nipsizer: {len(outside)} of {total} figures lie outside their band: {', '.join(outside)}",
               file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 from dataclasses import dataclass, field
@@ -150,9 +151,19 @@ def operating_point(text, instance="xdut"):
 
 CMIM_AREA_F_UM2 = 1.5e-15
 CMIM_PERIMETER_F_UM = 40e-18
+# cin of every bench, the line capacitance of the input node
+LINE_F = 0.2e-12
 SOURCES_OHM = {"1k": 1e3, "10meg": 10e6}
-RIN_FREQUENCY_HZ = 1e3
-SETTLE = 40
+# the sources of the phase margin row
+MARGIN_SOURCES_OHM = {"1k": 1e3, "100k": 100e3, "10meg": 10e6}
+RIN_FREQUENCIES_HZ = {"1k": 1e3, "1m": 1e6}
+# every node voltage of the bias settles to this, which is far below what a figure can show
+SETTLE_V = 1e-5
+SETTLE_STEPS = 60
+# diodes cannot leave saturation, so the saturation margin skips them as benches/sat_margin.py does
+DIODE_V = 1e-3
+# the body effect of m2 by a central difference in vsb
+BODY_STEP_V = 0.02
 
 
 def cmim(w_um, l_um):
@@ -165,9 +176,15 @@ class Device:
     ids: float
     vds: float
     vgs: float
+    vsb: float = 0.0
     gm: float = 0.0
     gds: float = 0.0
     cgg: float = 0.0
+    vdss: float = 0.0
+
+    @property
+    def margin(self):
+        return self.vds - self.vdss
 
 
 @dataclass
@@ -179,129 +196,226 @@ class Prediction:
     bounds: dict = field(default_factory=dict)
 
 
+@dataclass
+class Loop:
+    """Small-signal model of the loop: the amplifier from in to g2, and m2 between g2, in and out."""
+
+    a0: float
+    poles: tuple
+    zero: float
+    gm2: float
+    gmb2: float
+    go1: float
+    go2: float
+    r_load: float
+    c_in: float
+
+    def amplifier(self, omega):
+        """Gain from in to the m2 gate, inverting, as a positive number at dc; zero in rad/s, negative in the lhp."""
+        value = complex(self.a0) * (1 - 1j * omega / self.zero)
+        for pole in self.poles:
+            value /= 1 + 1j * omega / pole
+        return value
+
+    def follower(self, omega, r_source):
+        """Gain from the m2 gate to in, with the source and the line on in."""
+        admittance = 1 / r_source + self.go1 + 1j * omega * self.c_in
+        return self.gm2 / ((1 + self.r_load * self.go2) * admittance + self.gm2 + self.gmb2 + self.go2)
+
+    def loop_gain(self, omega, r_source):
+        return self.amplifier(omega) * self.follower(omega, r_source)
+
+    def phase(self, omega, r_source):
+        """Phase of the loop gain in degrees, from each factor's own angle so that it does not wrap."""
+        angles = [-math.atan(omega / pole) for pole in self.poles]
+        angles.append(-math.atan(omega / self.zero))
+        # the follower is one real pole, so its own angle lies between -90 and 0 degrees
+        angles.append(cmath.phase(self.follower(omega, r_source)))
+        return math.degrees(sum(angles))
+
+    def rin(self, frequency):
+        """Magnitude of the input impedance with the source open; equation 2.1 where the gain is large."""
+        omega = 2 * math.pi * frequency
+        gain = self.amplifier(omega)
+        admittance = self.go1 + 1j * omega * self.c_in \
+            + (self.gm2 * (1 + gain) + self.gmb2 + self.go2) / (1 + self.r_load * self.go2)
+        return abs(1 / admittance)
+
+    def crossing(self, level, r_source, low=1.0, high=1e11):
+        """Lowest frequency in Hz, by bisection in log frequency, at which the loop gain falls to level."""
+        if abs(self.loop_gain(2 * math.pi * low, r_source)) <= level:
+            return None
+        if abs(self.loop_gain(2 * math.pi * high, r_source)) > level:
+            return None
+        for _ in range(80):
+            middle = math.sqrt(low * high)
+            if abs(self.loop_gain(2 * math.pi * middle, r_source)) > level:
+                low = middle
+            else:
+                high = middle
+            if high / low < 1 + 1e-6:
+                break
+        return math.sqrt(low * high)
+
+    def phase_margin(self, r_source):
+        crossover = self.crossing(1.0, r_source)
+        if crossover is None:
+            return None
+        return 180 + self.phase(2 * math.pi * crossover, r_source)
+
+
 class Model:
     """Currents, node voltages and small-signal figures of a design point, looked up in the tables."""
 
     def __init__(self, point, tables, vdd):
         from nipsizer import gmid
 
-        if point.options["amplifier"] != "two_stage" or point.options["bleed"] != "on":
-            raise NipsizerError(f"{point.source}: the hand model covers the two_stage amplifier with the bleed on")
+        if point.options["amplifier"] != "two_stage":
+            raise NipsizerError(f"{point.source}: the hand model covers the two_stage amplifier")
         self.point = point
-        self.tables = tables
         self.vdd = vdd
-        self.pick = gmid.table_for
+        self.bleed = point.options["bleed"] == "on"
+        self.curves = {name: gmid.table_for(tables, device.type).curves(device.l, device.finger)
+                       for name, device in point.transistors.items()}
+        self.resistor_table = tables["res"]
 
-    def _table(self, name):
-        return self.pick(self.tables, self.point.transistors[name].type)
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.curves[name].lookup("id_w", vds, vsb, vgs=vgs) * self.point.transistors[name].w
 
-    def _look(self, name, quantity, vds, **given):
-        device = self.point.transistors[name]
-        return self._table(name).lookup(quantity, device.l, vds, device.finger, **given)
-
-    def current(self, name, vgs, vds):
-        return self._look(name, "id_w", vds, vgs=vgs) * self.point.transistors[name].w
-
-    def vgs(self, name, ids, vds):
-        return self._look(name, "vgs", vds, id_w=ids / self.point.transistors[name].w)
-
-    def diode(self, name, ids):
-        vgs = 0.5
-        for _ in range(SETTLE):
-            vgs = self.vgs(name, ids, vgs)
-        return vgs
+    def vgs(self, name, ids, vds, vsb=0.0):
+        return self.curves[name].lookup("vgs", vds, vsb, id_w=ids / self.point.transistors[name].w)
 
     def resistance(self, resistor):
-        return resistor.segments * self.tables["res"].resistance(resistor.type, resistor.l, resistor.w)
+        return resistor.segments * self.resistor_table.resistance(resistor.type, resistor.l, resistor.w)
 
     def bias(self):
-        """Branch currents and node voltages, each device at the vds its neighbours give it."""
+        """Branch currents and node voltages, each device at the vds and vsb that its neighbours give it.
+
+        Every node is updated once a step from the others, and the steps go on until no node moves by SETTLE_V.
+        """
         point, vdd, vref = self.point, self.vdd, self.point.vref
         ibias = point.ibias_ua * 1e-6
         r_load = self.resistance(point.resistors["r"])
 
-        # reference branch
-        v_nbias = self.diode("m8", ibias)
-        v_ibias = v_nbias + self.diode("m16", ibias)
+        v = {"nbias": 0.5, "ibias": 1.0, "ncas": 0.3, "pbias": vdd - 0.5, "out": vdd - 0.4, "g2": vref + 0.4,
+             "tail": vref + 0.4, "mirror": 0.4, "x": 0.4}
+        for _ in range(SETTLE_STEPS):
+            old = dict(v)
+            v["nbias"] = self.vgs("m8", ibias, v["nbias"])
+            v["ibias"] = v["nbias"] + self.vgs("m16", ibias, v["ibias"] - v["nbias"], v["nbias"])
+            i9 = self.current("m9", v["nbias"], v["ncas"])
+            v["ncas"] = v["ibias"] - self.vgs("m15", i9, v["pbias"] - v["ncas"], v["ncas"])
+            vsg10 = self.vgs("m10", i9, vdd - v["pbias"])
+            v["pbias"] = vdd - vsg10
 
-        # cascoded copy into the pmos diode
-        v_ncas = v_nbias
-        for _ in range(SETTLE):
-            i9 = self.current("m9", v_nbias, v_ncas)
-            v_ncas = v_ibias - self.vgs("m15", i9, 0.3)
-        vsg10 = self.diode("m10", i9)
-        v_pbias = vdd - vsg10
+            i1 = self.current("m1", v["nbias"], vref)
+            i13 = self.current("m13", vsg10, vdd - v["out"]) if self.bleed else 0.0
+            v["out"] = vdd - (i1 - i13) * r_load
+            v["g2"] = vref + self.vgs("m2", i1, v["out"] - vref, vref)
 
-        # sink, bleed and load
-        i1 = self.current("m1", v_nbias, vref)
-        v_out = vdd - 0.5 * i1 * r_load
-        for _ in range(SETTLE):
-            i13 = self.current("m13", vsg10, vdd - v_out)
-            v_out = vdd - (i1 - i13) * r_load
-        v_g2 = vref + self.vgs("m2", i1, v_out - vref)
+            i7 = self.current("m7", vsg10, vdd - v["tail"])
+            v["mirror"] = self.vgs("m5", i7 / 2, v["mirror"])
+            v["tail"] = vref + self.vgs("m3", i7 / 2, v["tail"] - v["mirror"], vdd - v["tail"])
 
-        # pair and tail
-        v_tail = vref + 0.45
-        for _ in range(SETTLE):
-            i7 = self.current("m7", vsg10, vdd - v_tail)
-            v_mirror = self.diode("m5", i7 / 2)
-            v_tail = vref + self.vgs("m3", i7 / 2, v_tail - v_mirror)
+            i12 = self.current("m12", vsg10, vdd - v["g2"])
+            v["x"] = self.vgs("m11", i12, v["g2"])
+            if max(abs(v[node] - old[node]) for node in v) < SETTLE_V:
+                break
+        else:
+            raise NipsizerError(f"{point.source}: the bias did not settle to {SETTLE_V * 1e3:g} mV "
+                                f"in {SETTLE_STEPS} steps")
+        v["in"] = vref
 
-        # second stage
-        i12 = self.current("m12", vsg10, vdd - v_g2)
-        v_x = self.vgs("m11", i12, v_g2)
-
-        nodes = {"in": vref, "nbias": v_nbias, "ibias": v_ibias, "ncas": v_ncas, "pbias": v_pbias, "out": v_out,
-                 "g2": v_g2, "tail": v_tail, "mirror": v_mirror, "x": v_x}
         devices = {
-            "m8": Device(ibias, v_nbias, v_nbias),
-            "m16": Device(ibias, v_ibias - v_nbias, v_ibias - v_nbias),
-            "m9": Device(i9, v_ncas, v_nbias),
-            "m15": Device(i9, v_pbias - v_ncas, v_ibias - v_ncas),
+            "m8": Device(ibias, v["nbias"], v["nbias"]),
+            "m16": Device(ibias, v["ibias"] - v["nbias"], v["ibias"] - v["nbias"], v["nbias"]),
+            "m9": Device(i9, v["ncas"], v["nbias"]),
+            "m15": Device(i9, v["pbias"] - v["ncas"], v["ibias"] - v["ncas"], v["ncas"]),
             "m10": Device(i9, vsg10, vsg10),
-            "m1": Device(i1, vref, v_nbias),
-            "m13": Device(i13, vdd - v_out, vsg10),
-            "m2": Device(i1, v_out - vref, v_g2 - vref),
-            "m7": Device(i7, vdd - v_tail, vsg10),
-            "m3": Device(i7 / 2, v_tail - v_mirror, v_tail - vref),
-            "m4": Device(i7 / 2, v_tail - v_x, v_tail - vref),
-            "m5": Device(i7 / 2, v_mirror, v_mirror),
-            "m6": Device(i7 / 2, v_x, v_mirror),
-            "m11": Device(i12, v_g2, v_x),
-            "m12": Device(i12, vdd - v_g2, vsg10),
+            "m1": Device(i1, vref, v["nbias"]),
+            "m2": Device(i1, v["out"] - vref, v["g2"] - vref, vref),
+            "m7": Device(i7, vdd - v["tail"], vsg10),
+            "m3": Device(i7 / 2, v["tail"] - v["mirror"], v["tail"] - vref, vdd - v["tail"]),
+            "m4": Device(i7 / 2, v["tail"] - v["x"], v["tail"] - vref, vdd - v["tail"]),
+            "m5": Device(i7 / 2, v["mirror"], v["mirror"]),
+            "m6": Device(i7 / 2, v["x"], v["mirror"]),
+            "m11": Device(i12, v["g2"], v["x"]),
+            "m12": Device(i12, vdd - v["g2"], vsg10),
         }
+        if self.bleed:
+            devices["m13"] = Device(i13, vdd - v["out"], vsg10)
         for name, device in devices.items():
-            width = self.point.transistors[name].w
-            device.gm = self._look(name, "gm_id", device.vds, id_w=device.ids / width) * device.ids
-            device.gds = self._look(name, "gds_id", device.vds, id_w=device.ids / width) * device.ids
-            device.cgg = self._look(name, "cgg_w", device.vds, id_w=device.ids / width) * width
+            curves, width = self.curves[name], self.point.transistors[name].w
+            device.gm = curves.lookup("gm_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
+            device.gds = curves.lookup("gds_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
+            device.cgg = curves.lookup("cgg_w", device.vds, device.vsb, vgs=device.vgs) * width
+            device.vdss = curves.lookup("vdss", device.vds, device.vsb, vgs=device.vgs)
         branches = {"ibias": ibias, "m10": i9, "m7": i7, "m12": i12, "r": i1 - i13, "m13": i13}
-        return devices, nodes, branches, r_load
+        return devices, v, branches, r_load
+
+    def body(self, name, device):
+        """gmb of a device from the slope of its current against vsb, at its own gate and drain voltages."""
+        low = max(device.vsb - BODY_STEP_V, 0.0)
+        high = device.vsb + BODY_STEP_V
+        falling = self.current(name, device.vgs, device.vds, low) - self.current(name, device.vgs, device.vds, high)
+        return falling / (high - low)
+
+    def loop(self, devices, r_load, r_source):
+        """The loop's gains, poles and zero at one source on in."""
+        d = devices
+        ro = {name: 1.0 / device.gds for name, device in d.items()}
+        cc = cmim(self.point.capacitors["cc"].w, self.point.capacitors["cc"].l)
+        rz = self.resistance(self.point.resistors["rz"])
+        load = parallel(r_load, ro["m13"]) if self.bleed else r_load
+        gmb2 = self.body("m2", d["m2"])
+
+        a_pair = pair_gain_eq_2_2(d["m4"].gm, ro["m4"], ro["m6"])
+        a_second = d["m11"].gm * parallel(ro["m11"], ro["m12"])
+        r1 = parallel(ro["m4"], ro["m6"])
+        r2 = parallel(ro["m11"], ro["m12"])
+
+        # the m2 gate is bootstrapped by the input node, as in DR-8
+        partial = Loop(a_pair * a_second, (), math.inf, d["m2"].gm, gmb2, d["m1"].gds, d["m2"].gds, load, LINE_F)
+        gain = abs(partial.follower(0.0, r_source))
+        c1, c2 = d["m11"].cgg, d["m2"].cgg * (1 - gain)
+        dominant = pole_two_stage(r1, c1, r2, c2, cc, d["m11"].gm)
+        second = d["m11"].gm * cc / (c1 * c2 + cc * (c1 + c2))
+        # the nulling resistor sets the zero and adds a pole of its own at the pair output
+        zero = 1.0 / (cc * (1.0 / d["m11"].gm - rz))
+        third = 1.0 / (rz * c1)
+        return Loop(a_pair * a_second, (dominant, second, third), zero, d["m2"].gm, gmb2, d["m1"].gds,
+                    d["m2"].gds, load, LINE_F)
 
     def predict(self, corner_name):
         devices, nodes, branches, r_load = self.bias()
         d = devices
         ro = {name: 1.0 / device.gds for name, device in d.items()}
-        cc = cmim(self.point.capacitors["cc"].w, self.point.capacitors["cc"].l)
+        load = parallel(r_load, ro["m13"]) if self.bleed else r_load
 
-        a_pair = pair_gain_eq_2_2(d["m4"].gm, ro["m4"], ro["m6"])
-        a_second = d["m11"].gm * parallel(ro["m11"], ro["m12"])
-        rin_cg = rin_common_gate(d["m2"].gm, ro["m2"], parallel(r_load, ro["m13"]))
-        r1 = parallel(ro["m4"], ro["m6"])
-        r2 = parallel(ro["m11"], ro["m12"])
-
-        figures = {"pair_gain": a_pair, "second_gain": a_second, "rin_cg_ohm": rin_cg,
+        figures = {"pair_gain": pair_gain_eq_2_2(d["m4"].gm, ro["m4"], ro["m6"]),
+                   "second_gain": d["m11"].gm * parallel(ro["m11"], ro["m12"]),
+                   "rin_cg_ohm": rin_common_gate(d["m2"].gm, ro["m2"], load),
                    "idd_ua": supply_current(branches) * 1e6}
-        for label, rsrc in SOURCES_OHM.items():
-            gain = abs(follower_gain(parallel(rsrc, ro["m1"]), rin_cg))
-            # the m2 gate is bootstrapped by the input node, as in DR-8
-            pole = pole_two_stage(r1, d["m11"].cgg, r2, d["m2"].cgg * (1 - gain), cc, d["m11"].gm)
-            figures[f"loop_gain_{label}"] = loop_gain_two_stage(a_pair, a_second, gain)
-            figures[f"pole_{label}_hz"] = pole / (2 * math.pi)
 
-        # equation 2.1 with the amplifier's gain at 1 khz
-        amplifier = at_frequency(a_pair * a_second, 2 * math.pi * figures["pole_10meg_hz"], RIN_FREQUENCY_HZ)
-        figures["rin_1k_ohm"] = rin_eq_2_1(d["m2"].gm, ro["m2"], parallel(r_load, ro["m13"]), amplifier)
+        # the source is open for the input resistance
+        opened = self.loop(devices, r_load, math.inf)
+        for label, frequency in RIN_FREQUENCIES_HZ.items():
+            figures[f"rin_{label}_ohm"] = opened.rin(frequency)
+
+        for label, r_source in SOURCES_OHM.items():
+            loop = self.loop(devices, r_load, r_source)
+            dc = abs(loop.loop_gain(0.0, r_source))
+            figures[f"loop_gain_{label}"] = dc
+            corner = loop.crossing(dc / math.sqrt(2), r_source)
+            figures[f"pole_{label}_hz"] = math.nan if corner is None else corner
+        for label, r_source in MARGIN_SOURCES_OHM.items():
+            margin = self.loop(devices, r_load, r_source).phase_margin(r_source)
+            figures[f"pm_{label}_deg"] = math.nan if margin is None else margin
+
+        working = {name: device for name, device in d.items() if abs(device.vds - device.vgs) > DIODE_V}
+        least = min(working, key=lambda name: working[name].margin)
+        figures["sat_margin_mv"] = working[least].margin * 1e3
+        figures["sat_margin_device"] = least
         return Prediction(corner_name, devices, nodes, figures)
 
 
@@ -313,9 +427,11 @@ BOUND_BAND = 1.02
 BOUND_CORNER = "ss_hot"
 HAND_BENCH = "benches/hand.sp"
 BOUND_BENCH = "benches/r_bound.sp"
+MARGIN_BENCH = "benches/stb.sp"
+OP_BENCH = "benches/op.sp"
 OP_TABLE = "op_table.txt"
 DEVICE_FIGURES = ("ids", "gm", "gds")
-AC_FIGURES = ("pair_gain", "second_gain", "rin_1k_ohm", "pole_hz", "loop_gain", "idd_ua")
+AC_FIGURES = ("pair_gain", "second_gain", "rin_1k_ohm", "rin_1m_ohm", "pole_hz", "loop_gain", "idd_ua")
 
 
 @dataclass
@@ -332,6 +448,9 @@ class Row:
 
     @property
     def inside(self):
+        # a figure that the model cannot give, such as a phase margin without a crossing, is outside
+        if not math.isfinite(self.predicted):
+            return False
         return within(self.predicted, self.simulated, self.band)
 
 
@@ -346,7 +465,7 @@ def within(predicted, simulated, band=BAND):
 
 
 def rows(prediction, simulated, bound=None):
-    """Rows of each device figure and each ac figure, predicted beside simulated."""
+    """Rows of each device figure and each small-signal figure, predicted beside simulated."""
     units = {"ids": "uA", "gm": "uS", "gds": "uS"}
     found = []
     for name, device in prediction.devices.items():
@@ -359,11 +478,15 @@ def rows(prediction, simulated, bound=None):
     figures = prediction.figures
     found.append(Row("pair_gain", figures["pair_gain"], simulated["1k"]["pair_gain"], "V/V"))
     found.append(Row("second_gain", figures["second_gain"], simulated["1k"]["second_gain"], "V/V"))
-    found.append(Row("rin_1k", figures["rin_1k_ohm"], simulated["1k"]["rin_1k_ohm"], "Ohm"))
+    for label in RIN_FREQUENCIES_HZ:
+        found.append(Row(f"rin_{label}", figures[f"rin_{label}_ohm"], simulated["1k"][f"rin_{label}_ohm"], "Ohm"))
     found.append(Row("idd", figures["idd_ua"], simulated["1k"]["idd_ua"], "uA"))
     for label in SOURCES_OHM:
         found.append(Row(f"loop_gain_{label}", figures[f"loop_gain_{label}"], simulated[label]["loop_gain"], "V/V"))
         found.append(Row(f"pole_{label}", figures[f"pole_{label}_hz"] / 1e3, simulated[label]["pole_hz"] / 1e3, "kHz"))
+    for label in MARGIN_SOURCES_OHM:
+        found.append(Row(f"pm_{label}", figures[f"pm_{label}_deg"], simulated["pm"][label], "deg"))
+    found.append(Row("sat_margin", figures["sat_margin_mv"], simulated["sat_margin_mv"], "mV"))
     if bound is not None:
         found.append(Row(f"r_bound_{BOUND_CORNER}", bound[0] * 1e6, bound[1], "uA", BOUND_BAND))
     return found
@@ -377,15 +500,34 @@ def table(found):
     return "\n".join(lines)
 
 
-def simulate(point, corner, folder):
-    """Operating point and ac figures of the hand bench at both sources, on the point's schematic netlist."""
-    from pathlib import Path
-
-    from nipsizer import bench, netlist
+def netlists_of(point):
+    from nipsizer import netlist
 
     command = f"nipsizer hand {point.source}"
-    netlists = {f"{point.cell}.spice": netlist.write(point, command),
-                f"{point.cell}_bias.spice": netlist.write_bias(point, command)}
+    return {f"{point.cell}.spice": netlist.write(point, command),
+            f"{point.cell}_bias.spice": netlist.write_bias(point, command)}
+
+
+def sat_margin_mv(log_text):
+    """The least VDS - VDsat of the op bench's log in mV, read as the sign-off's post script reads it."""
+    from nipsizer import bench
+
+    try:
+        found = bench.sat_margins()(log_text)
+    except ValueError as error:
+        raise NipsizerError(f"{OP_BENCH}: {error}") from None
+    if not found:
+        raise NipsizerError(f"{OP_BENCH}: no saturation margin in the log")
+    return min(margin for margin, _ in found) * 1e3
+
+
+def simulate(point, corner, folder):
+    """Operating point, ac figures, phase margins and the saturation margin on the point's schematic netlist."""
+    from pathlib import Path
+
+    from nipsizer import bench, ngspice
+
+    netlists = netlists_of(point)
     found = {}
     for label in SOURCES_OHM:
         run_folder = Path(folder, f"{corner.name}_{label}")
@@ -398,19 +540,27 @@ def simulate(point, corner, folder):
             except FileNotFoundError:
                 raise NipsizerError(f"{run_folder / OP_TABLE}: ngspice wrote no operating point") from None
             found["devices"] = operating_point(text)
+
+    found["pm"] = {}
+    for label in MARGIN_SOURCES_OHM:
+        run_folder = Path(folder, f"{corner.name}_stb_{label}")
+        found["pm"][label] = bench.simulate(Path(MARGIN_BENCH), corner, run_folder, point.cell, netlists,
+                                            {"rsrc": label}, ["pm_deg"])["pm_deg"]
+
+    run_folder = Path(folder, f"{corner.name}_op")
+    bench.simulate(Path(OP_BENCH), corner, run_folder, point.cell, netlists, {}, ["idd_ua"])
+    found["sat_margin_mv"] = sat_margin_mv((run_folder / ngspice.LOG).read_text(errors="replace"))
     return found
 
 
 def simulated_bound(point, corner, folder):
     from pathlib import Path
 
-    from nipsizer import bench, netlist
+    from nipsizer import bench
 
-    command = f"nipsizer hand {point.source}"
-    netlists = {f"{point.cell}.spice": netlist.write(point, command),
-                f"{point.cell}_bias.spice": netlist.write_bias(point, command)}
     run_folder = Path(folder, f"r_bound_{corner.name}")
-    return bench.simulate(Path(BOUND_BENCH), corner, run_folder, point.cell, netlists, {}, ["i_bound_ua"])["i_bound_ua"]
+    return bench.simulate(Path(BOUND_BENCH), corner, run_folder, point.cell, netlists_of(point), {},
+                          ["i_bound_ua"])["i_bound_ua"]
 
 
 def bounds(point, tables_folder, limits):
@@ -427,15 +577,23 @@ def bounds(point, tables_folder, limits):
     return found
 
 
+def predict(point, tables_folder, limits, corner_name):
+    """The hand prediction of a design point at one corner of the limits file."""
+    from nipsizer import gmid, spec
+
+    corner = spec.corner(limits, corner_name)
+    tables = gmid.load(tables_folder, corner_name, kit=point.kit, limits=limits)
+    return Model(point, tables, corner.vdd).predict(corner_name)
+
+
 def check(design_path, tables_folder, limits_path, folder, corner_name="tt"):
     """Rows of the hand prediction beside ngspice at one corner, with DR-1's bound at ss_hot."""
-    from nipsizer import design, gmid, spec
+    from nipsizer import design, spec
 
     point = design.load(design_path)
     limits = spec.load(limits_path)
     corner = spec.corner(limits, corner_name)
-    tables = gmid.load(tables_folder, corner_name, kit=point.kit, limits=limits)
-    prediction = Model(point, tables, corner.vdd).predict(corner_name)
+    prediction = predict(point, tables_folder, limits, corner_name)
     prediction.bounds = bounds(point, tables_folder, limits)
     simulated = simulate(point, corner, folder)
     bound = (prediction.bounds[BOUND_CORNER], simulated_bound(point, spec.corner(limits, BOUND_CORNER), folder))

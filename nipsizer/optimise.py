@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import os
@@ -293,14 +292,6 @@ def hand_params(hand):
 
 # evaluation
 
-def _sat_margins():
-    path = ROOT / "benches/sat_margin.py"
-    module_spec = importlib.util.spec_from_file_location("sat_margin", path)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return module.margins
-
-
 def layout_width(point_path, folder):
     """Width in um that the layout script draws, or its refusal's width; None when it fails otherwise."""
     from nipsizer import layout
@@ -472,7 +463,7 @@ def _run(bench_name, params, corner, folder, point, netlists, wanted):
     try:
         if bench_name == "op":
             values = bench.simulate(ROOT / "benches/op.sp", corner, folder, point.cell, netlists, params, ["idd_ua"])
-            found = _sat_margins()((folder / "run.log").read_text(errors="replace"))
+            found = bench.sat_margins()((folder / "run.log").read_text(errors="replace"))
             if not found or not all(math.isfinite(margin) for margin, _ in found):
                 return {}
             values["sat_margin_mv"] = min(margin for margin, _ in found) * 1e3

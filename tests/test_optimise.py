@@ -71,7 +71,7 @@ def test_missing_figure_ranks_behind_a_large_miss():
 
 
 def test_non_finite_margin_fails_the_op_run(tmp_path, monkeypatch):
-    monkeypatch.setattr(optimise, "_sat_margins", lambda: lambda text: [(0.3, "m2"), (math.nan, "m1")])
+    monkeypatch.setattr(bench, "sat_margins", lambda: lambda text: [(0.3, "m2"), (math.nan, "m1")])
     monkeypatch.setattr(bench, "simulate", lambda *args, **kwargs: {"idd_ua": 50.0})
     assert optimise._run("op", {}, spec.corner(LIMITS, "tt"), tmp_path, design.Design(HAND), {}, ["idd_ua"]) == {}
 
