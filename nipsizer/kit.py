@@ -1,3 +1,5 @@
+import functools
+import hashlib
 import os
 import subprocess
 import tempfile
@@ -50,6 +52,26 @@ def root():
 
 def models_folder():
     return root() / "libs.tech/ngspice/models"
+
+
+def models_digest():
+    """sha256 over the names and contents of the kit's ngspice model and OSDI files."""
+    return _digest(models_folder().parent)
+
+
+@functools.cache
+def _digest(folder):
+    digest = hashlib.sha256()
+    for part in ("models", "osdi"):
+        paths = sorted(path for path in (folder / part).rglob("*") if path.is_file())
+        if not paths:
+            raise NipsizerError(f"{folder / part}: no model files")
+        for path in paths:
+            content = path.read_bytes()
+            name = path.relative_to(folder).as_posix().encode()
+            digest.update(b"%d %s %d\n" % (len(name), name, len(content)))
+            digest.update(content)
+    return digest.hexdigest()
 
 
 def spiceinit():
