@@ -65,6 +65,7 @@ def main(argv=None):
     tables.add_argument("--corners", help="comma list of corners of the limits file (default every one)")
     tables.add_argument("--l", help="comma list of lengths in um")
     tables.add_argument("--wf", help="comma list of finger widths in um")
+    tables.add_argument("--vsb", help="comma list of source-bulk reverse biases in V (default 0,0.2,0.4,0.6,0.8)")
     tables.add_argument("--vgs-step", type=float, default=0.01, help="VGS step in V (default 0.01)")
     tables.add_argument("--vds-step", type=float, default=0.05, help="VDS step in V (default 0.05)")
     tables.add_argument("--jobs", type=int, help="decks run at a time (default the number of cores)")
@@ -78,6 +79,7 @@ def main(argv=None):
     lookup.add_argument("--l", type=float, required=True, help="length in um")
     lookup.add_argument("--wf", type=float, required=True, help="finger width in um")
     lookup.add_argument("--vds", type=float, required=True, help="drain-source voltage in V, a magnitude for pmos")
+    lookup.add_argument("--vsb", type=float, default=0.0, help="source-bulk reverse bias in V, a magnitude (default 0)")
     bias = lookup.add_mutually_exclusive_group(required=True)
     bias.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
     bias.add_argument("--id-w", type=float, help="drain current per um of width in A/um")
@@ -154,8 +156,8 @@ def main(argv=None):
             if args.device not in ("nmos", "pmos"):
                 raise NipsizerError(f"device {args.device!r} is not nmos or pmos")
             tables = gmid.load(args.tables, args.corner, limits=args.limits)
-            value = gmid.table_for(tables, args.device).lookup(args.quantity, args.l, args.vds, args.wf, gm_id=args.gm_id,
-                                                               id_w=args.id_w, vgs=args.vgs)
+            value = gmid.table_for(tables, args.device).lookup(args.quantity, args.l, args.vds, args.wf, vsb=args.vsb,
+                                                               gm_id=args.gm_id, id_w=args.id_w, vgs=args.vgs)
             print(f"{args.device}.{args.quantity} = {value:.6g}")
 
     return guarded(dispatch)
@@ -318,6 +320,10 @@ def make_tables(args):
     if args.wf is not None:
         fingers = gmid.values_list(args.wf, "wf", kit.FINGER_MIN_UM, kit.FINGER_MAX_UM)
         command += f" --wf {args.wf}"
+    vsb = gmid.VSB
+    if args.vsb is not None:
+        vsb = gmid.values_list(args.vsb, "vsb", 0, gmid.VSB_MAX, unit="V")
+        command += f" --vsb {args.vsb}"
     if args.vgs_step != gmid.VGS_STEP:
         command += f" --vgs-step {args.vgs_step:g}"
     if args.vds_step != gmid.VDS_STEP:
@@ -328,7 +334,7 @@ def make_tables(args):
     if args.jobs is not None:
         command += f" --jobs {args.jobs}"
     for path in gmid.build(args.limits, corners, args.output, lengths, fingers, args.vgs_step, args.vds_step, args.jobs,
-                           command, args.runs):
+                           command, args.runs, vsb=vsb):
         print(path)
 
 

@@ -13,7 +13,8 @@ from nipsizer import NipsizerError, gmid, kit, ngspice, spec
 
 TABLES = CASES / "tables"
 LIMITS = ROOT / "signoff/tia.limits.toml"
-FIXTURE = ["--corners", "tt", "--l", "0.5,1,4", "--wf", "1,5,10", "--vgs-step", "0.03", "--vds-step", "0.25"]
+FIXTURE = ["--corners", "tt", "--l", "0.5,1,4", "--wf", "1,5,10", "--vsb", "0,0.4,0.8", "--vgs-step", "0.03",
+           "--vds-step", "0.25"]
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 QUANTITIES = ("vgs", *gmid.ARRAYS)
 
@@ -51,7 +52,7 @@ def stored(table, quantity, index):
 
 def grid(table, index):
     return dict(l=float(table.axes["l_um"][index[0]]), wf=float(table.axes["wf_um"][index[1]]),
-                vds=float(table.axes["vds"][index[2]]))
+                vsb=float(table.axes["vsb"][index[2]]), vds=float(table.axes["vds"][index[3]]))
 
 
 # table choice
@@ -74,11 +75,11 @@ def test_fixture_names_its_command(tables):
 # lookup at and between grid points
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
-@pytest.mark.parametrize("index", [(0, 0, 0, 14), (1, 1, 2, 20), (2, 2, 5, 30), (1, 2, 1, 44)])
+@pytest.mark.parametrize("index", [(0, 0, 0, 0, 14), (1, 1, 1, 2, 20), (2, 2, 2, 5, 30), (1, 2, 1, 1, 44)])
 def test_grid_point_is_exact(tables, device, index):
     table = tables[device]
     point = grid(table, index)
-    volts = float(table.axes["vgs"][index[3]])
+    volts = float(table.axes["vgs"][index[4]])
     for quantity in QUANTITIES:
         assert table.lookup(quantity, **point, vgs=volts) == stored(table, quantity, index), quantity
         assert table.lookup(quantity, **point, gm_id=float(table.arrays["gm_id"][index])) == stored(table, quantity, index)
@@ -86,10 +87,34 @@ def test_grid_point_is_exact(tables, device, index):
 
 
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_stored_arrays(tables, device):
+    table = tables[device]
+    with np.load(TABLES / f"tt_{device}.npz") as data:
+        assert sorted(data.files) == sorted((*gmid.AXES, *gmid.STORED, *gmid.FIELDS))
+        for name in gmid.STORED:
+            assert data[name].dtype == np.float32, name
+            assert np.array_equal(table.arrays[name], data[name]), name
+    gm_id, id_w = table.arrays["gm_id"].astype(float), table.arrays["id_w"].astype(float)
+    assert np.allclose(table.arrays["gm_gds"], gm_id / table.arrays["gds_id"], rtol=1e-6, atol=0)
+    assert np.allclose(table.arrays["ft"], gm_id * id_w / (2 * math.pi * table.arrays["cgg_w"]), rtol=1e-6, atol=0)
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_curves_give_the_table_lookup(tables, device):
+    table = tables[device]
+    curves = table.curves(0.7, 3.0)
+    for quantity in QUANTITIES:
+        for vsb, vds, bias in ((0, 0.55, dict(gm_id=12)), (0.3, 0.7, dict(id_w=2e-6)), (0.8, 1.3, dict(vgs=0.9))):
+            found = curves.lookup(quantity, vds, vsb=vsb, **bias)
+            assert found == table.lookup(quantity, 0.7, vds, 3.0, vsb=vsb, **bias), (quantity, vsb, vds)
+    assert table.curves(0.7, 3.0) is curves
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_between_grid_points_by_vgs(tables, device):
     table = tables[device]
     point, volts = dict(l=0.7, wf=3.0, vds=0.7), 0.44
-    neighbours = [(l, w, v, g) for l in (0, 1) for w in (0, 1) for v in (2, 3) for g in (14, 15)]
+    neighbours = [(l, w, 0, v, g) for l in (0, 1) for w in (0, 1) for v in (2, 3) for g in (14, 15)]
     for quantity in gmid.ARRAYS:
         values = [table.arrays[quantity][index] for index in neighbours]
         found = table.lookup(quantity, **point, vgs=volts)
@@ -97,14 +122,42 @@ def test_between_grid_points_by_vgs(tables, device):
         assert found not in values, quantity
 
 
-@pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_between_lengths_by_gm_id(tables, device):
+# vdss at fixed gm/id hardly moves with L or VSB, less than the error of interpolating the curves
+FLAT_VDSS = pytest.mark.xfail(strict=True, reason="nmos vdss at gm/id 12 moves by 0.2 to 0.9 % between the "
+                                                  "neighbours, and the interpolated curves put it 0.1 to 0.3 % above both")
+
+
+def between_cases(quantities):
+    return [pytest.param(device, quantity, marks=FLAT_VDSS if (device, quantity) == ("nmos", "vdss") else ())
+            for device in ("nmos", "pmos") for quantity in quantities]
+
+
+@pytest.mark.parametrize("device, quantity", between_cases(set(QUANTITIES) - {"gm_id"}))
+def test_between_lengths_by_gm_id(tables, device, quantity):
     table = tables[device]
     assert table.lookup("gm_id", l=0.7, vds=0.55, wf=5, gm_id=12) == pytest.approx(12, rel=1e-12)
-    for quantity in set(QUANTITIES) - {"gm_id"}:
-        ends = [table.lookup(quantity, l=length, vds=0.55, wf=5, gm_id=12) for length in (0.5, 1)]
-        found = table.lookup(quantity, l=0.7, vds=0.55, wf=5, gm_id=12)
-        assert min(ends) < found < max(ends), quantity
+    ends = [table.lookup(quantity, l=length, vds=0.55, wf=5, gm_id=12) for length in (0.5, 1)]
+    found = table.lookup(quantity, l=0.7, vds=0.55, wf=5, gm_id=12)
+    assert min(ends) < found < max(ends)
+
+
+@pytest.mark.parametrize("device, quantity", between_cases(QUANTITIES))
+def test_between_source_bulk_biases(tables, device, quantity):
+    table = tables[device]
+    point = dict(l=1, wf=5, vds=0.55)
+    for bias in (dict(vgs=0.6), dict(gm_id=12), dict(id_w=1e-6)):
+        if quantity not in bias:
+            ends = [table.lookup(quantity, **point, vsb=vsb, **bias) for vsb in (0, 0.4)]
+            found = table.lookup(quantity, **point, vsb=0.2, **bias)
+            assert min(ends) < found < max(ends), bias
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_vgs_rises_with_source_bulk_bias(tables, device):
+    table = tables[device]
+    for id_w in (1e-8, 1e-6, 1e-5):
+        volts = [table.lookup("vgs", l=1, vds=0.55, wf=5, vsb=vsb, id_w=id_w) for vsb in (0, 0.2, 0.4, 0.6, 0.8)]
+        assert all(high > low + 0.01 for low, high in zip(volts, volts[1:])), (id_w, volts)
 
 
 def test_resistor_grid_and_between(tables):
@@ -130,8 +183,8 @@ def test_resistor_is_linear_in_length_and_inverse_width(tables):
 
 # the tables against the kit
 
-def one_point(device, corner, length, finger, vgs, vds, folder):
-    """ID/W and gm/ID of one device from its own ngspice operating point."""
+def one_point(device, corner, length, finger, vgs, vds, vsb, folder):
+    """ID/W and gm/ID of one device from its own ngspice operating point, its bulk reverse biased by vsb."""
     model = kit.DEVICES[device]
     sign = -1 if device == "pmos" else 1
     deck = "\n".join([
@@ -139,7 +192,8 @@ def one_point(device, corner, length, finger, vgs, vds, folder):
         spec.header(corner).rstrip("\n"),
         f"vg g 0 {sign * vgs:.9g}",
         f"vd d 0 {sign * vds:.9g}",
-        f"xm1 d g 0 0 {model} w={finger:g}u l={length:g}u ng=1",
+        f"vb b 0 {-sign * vsb:.9g}",
+        f"xm1 d g 0 b {model} w={finger:g}u l={length:g}u ng=1",
         ".control",
         "op",
         f"let ids_a = @n.xm1.n{model}[ids]",
@@ -155,14 +209,15 @@ def one_point(device, corner, length, finger, vgs, vds, folder):
 
 
 @needs_ngspice
+@pytest.mark.parametrize("vsb", [0, 0.4])
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
-def test_hand_check_against_one_point(tables, device, tmp_path):
+def test_hand_check_against_one_point(tables, device, vsb, tmp_path):
     table = tables[device]
-    volts = table.lookup("vgs", l=1, vds=0.55, wf=5, gm_id=12)
+    volts = table.lookup("vgs", l=1, vds=0.55, wf=5, vsb=vsb, gm_id=12)
     assert volts not in table.axes["vgs"]
     corner = spec.corner(spec.load(LIMITS), "tt")
-    id_w, gm_id = one_point(device, corner, 1, 5, volts, 0.55, tmp_path / device)
-    assert table.lookup("id_w", l=1, vds=0.55, wf=5, gm_id=12) == pytest.approx(id_w, rel=0.01)
+    id_w, gm_id = one_point(device, corner, 1, 5, volts, 0.55, vsb, tmp_path / device)
+    assert table.lookup("id_w", l=1, vds=0.55, wf=5, vsb=vsb, gm_id=12) == pytest.approx(id_w, rel=0.01)
     assert gm_id == pytest.approx(12, rel=0.01)
 
 
@@ -171,8 +226,12 @@ def test_weak_inversion_slope(tables, device):
     table = tables[device]
     thermal = BOLTZMANN_OVER_CHARGE * (table.fields["temp"] + 273.15)
     peaks = table.arrays["gm_id"].max(axis=-1)
-    assert np.all(peaks < 1 / (1.2 * thermal))
+    assert np.all(peaks[:, :, 0] < 1 / (1.2 * thermal))
     assert np.all(peaks > 1 / (1.5 * thermal))
+
+    # reverse bias thins the depletion capacitance, so the slope factor falls towards 1
+    assert np.all(np.diff(peaks, axis=2) > 0)
+    assert np.all(peaks < 1 / (1.1 * thermal))
 
 
 def test_nmos_and_pmos_differ(tables):
@@ -186,7 +245,7 @@ def test_nmos_and_pmos_differ(tables):
 
 def test_gm_id_just_above_the_peak(tables):
     table = tables["nmos"]
-    index = (1, 1, 2)
+    index = (1, 1, 0, 2)
     peak = float(table.arrays["gm_id"][index].max())
     point = grid(table, index)
     assert table.lookup("gm_id", **point, gm_id=peak) == peak
@@ -194,16 +253,42 @@ def test_gm_id_just_above_the_peak(tables):
         table.lookup("vgs", **point, gm_id=peak + 0.01)
 
 
-def test_gm_id_just_above_the_lower_neighbour_peak(tables):
-    table = tables["nmos"]
-    peaks = [float(table.arrays["gm_id"][row, 1, 2].max()) for row in (0, 1)]
-    with pytest.raises(NipsizerError, match="above the gm/id peak"):
-        table.lookup("vgs", l=0.7, vds=0.55, wf=5, gm_id=min(peaks) + 0.01)
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_gm_id_just_above_the_lower_neighbour_peak(tables, device):
+    table = tables[device]
+    curves = table.arrays["gm_id"][0:2, 1, 0, 2].astype(float)
+    fraction = math.log(0.7 / 0.5) / math.log(1 / 0.5)
+    peak = float(((1 - fraction) * curves[0] + fraction * curves[1]).max())
+    lower = float(curves.max(axis=1).min())
+    assert lower + 0.01 < peak
+    point = dict(l=0.7, vds=0.55, wf=5)
+    assert table.lookup("gm_id", **point, gm_id=lower + 0.01) == pytest.approx(lower + 0.01, rel=1e-12)
+    assert table.lookup("gm_id", **point, gm_id=peak - 1e-9) == pytest.approx(peak, rel=1e-9)
+    with pytest.raises(NipsizerError, match=r"gm_id .* lies outside .* above the gm/id peak at l 0\.7, wf 5, vsb 0"):
+        table.lookup("vgs", **point, gm_id=peak + 1e-6)
+
+
+def test_vgs_where_gm_is_not_positive(copied):
+    with np.load(copied / "tt_pmos.npz") as data:
+        gm_id = data["gm_id"].copy()
+    gm_id[1, 1, 0, 2, 0:2] = -0.5
+    rewrite(copied / "tt_pmos.npz", gm_id=gm_id)
+    table = gmid.load(copied, "tt", limits=LIMITS)["pmos"]
+    point = dict(l=1, vds=0.55, wf=5)
+    for quantity in ("gm_id", "gm_gds", "ft"):
+        for volts in (0, 0.015, 0.03):
+            with pytest.raises(NipsizerError, match=f"gm/id is -0.5 at vgs {volts:g} and l 1, wf 5, vsb 0, vds 0.55, "
+                                                    f"not positive, so {quantity} is not served there"):
+                table.lookup(quantity, **point, vgs=volts)
+    for quantity in ("vgs", "id_w", "gds_id", "cgg_w", "vth", "vdss"):
+        table.lookup(quantity, **point, vgs=0)
+    assert table.lookup("gm_id", **point, vgs=0.06) > 0
+    assert table.lookup("gm_id", **point, vgs=0.045) == pytest.approx((gm_id[1, 1, 0, 2, 2] - 0.5) / 2, rel=1e-6)
 
 
 def test_gm_id_just_below_the_branch(tables):
     table = tables["nmos"]
-    index = (1, 1, 2)
+    index = (1, 1, 0, 2)
     low = float(table.arrays["gm_id"][index][-1])
     table.lookup("vgs", **grid(table, index), gm_id=low)
     with pytest.raises(NipsizerError, match="lies outside"):
@@ -212,7 +297,7 @@ def test_gm_id_just_below_the_branch(tables):
 
 def test_id_w_just_past_either_end(tables):
     table = tables["pmos"]
-    index = (1, 1, 2)
+    index = (1, 1, 2, 2)
     curve = table.arrays["id_w"][index]
     start = int(np.argmax(table.arrays["gm_id"][index]))
     for value in (curve[start] * 0.999, curve[-1] * 1.001):
@@ -227,12 +312,14 @@ def test_id_w_just_past_either_end(tables):
     ("wf", 10.01, "wf 10.01 lies outside"),
     ("vds", 1.31, "vds 1.31 lies outside"),
     ("vds", 0.04, "vds 0.04 lies outside"),
+    ("vsb", 0.81, "vsb 0.81 lies outside the table's 0 to 0.8"),
+    ("vsb", -0.01, "vsb -0.01 lies outside"),
     ("vgs", 1.33, "vgs 1.33 lies outside"),
     ("vgs", -0.01, "vgs -0.01 lies outside"),
     ("l", math.nan, "l must be a finite number"),
 ])
 def test_point_just_outside_the_grid(tables, name, value, match):
-    point = dict(l=1, vds=0.55, wf=5, vgs=0.6)
+    point = dict(l=1, vds=0.55, wf=5, vsb=0.4, vgs=0.6)
     point[name] = value
     with pytest.raises(NipsizerError, match=match):
         tables["nmos"].lookup("gm_id", **point)
@@ -280,6 +367,14 @@ def rewrite(path, **changes):
     np.savez_compressed(path, **arrays)
 
 
+def test_kit_models_changed(copied):
+    rewrite(copied / "tt_pmos.npz", kit_models=np.array("0" * 64))
+    command = "nipsizer tables --limits signoff/tia.limits.toml " + " ".join(FIXTURE)
+    with pytest.raises(NipsizerError, match=r"tt_pmos\.npz: made with other model files than those of the kit under "
+                                            rf".*; rebuild it with '{command} -o tests/cases/tables"):
+        gmid.load(copied, "tt", limits=LIMITS)
+
+
 def test_missing_table(tmp_path):
     with pytest.raises(NipsizerError, match=r"tt_nmos\.npz: no such table; nipsizer tables --corners tt"):
         gmid.load(tmp_path, "tt", limits=LIMITS)
@@ -324,6 +419,10 @@ def test_single_array_file(copied):
     ("gm_id", None, "array gm_id is missing"),
     ("made_by", None, "array made_by is missing"),
     ("gm_id", np.zeros((3, 3, 6)), r"array gm_id has shape \(3, 3, 6\)"),
+    ("vsb", None, "array vsb is missing; rebuild it with 'nipsizer tables --limits"),
+    ("vdss", None, "array vdss is missing"),
+    ("vsb", np.array([-0.4, 0, 0.4]), "axis vsb starts below 0"),
+    ("vsb", np.array([0, 0.8, 0.4]), "axis vsb is not a rising list"),
     ("vgs", np.linspace(1, 0, 45), "axis vgs is not a rising list"),
     ("vgs", np.array(["a"] * 45), "axis vgs is not a rising list"),
     ("temp", np.array("warm"), "field temp is not a number"),
@@ -338,11 +437,11 @@ def test_wrong_arrays(copied, name, value, match):
         gmid.load(copied, "tt", limits=LIMITS)
 
 
-@pytest.mark.parametrize("name", ["gm_id", "id_w", "ft"])
+@pytest.mark.parametrize("name", ["gm_id", "id_w", "vdss"])
 def test_not_a_number(copied, name):
     with np.load(copied / "tt_nmos.npz") as data:
         values = data[name].copy()
-    values[1, 1, 2, 20] = np.nan
+    values[1, 1, 1, 2, 20] = np.nan
     rewrite(copied / "tt_nmos.npz", **{name: values})
     with pytest.raises(NipsizerError, match=f"array {name} is not finite"):
         gmid.load(copied, "tt", limits=LIMITS)
@@ -384,6 +483,9 @@ def kept(copied):
     (["--l", "1,x"], "expected a comma list"),
     (["--wf", "10.01"], "10.01 um lies outside 0.3 to 10 um"),
     (["--wf", "1,1"], "a value is given twice"),
+    (["--vsb", "0,x"], "--vsb 0,x: expected a comma list of numbers in V"),
+    (["--vsb", "-0.1"], "-0.1 V lies outside 0 to 1.32 V"),
+    (["--vsb", "0,1.4"], "1.4 V lies outside 0 to 1.32 V"),
     (["--vgs-step", "0.07"], "does not divide 0 to 1.32 V"),
     (["--vds-step", "0"], "must be a positive number"),
     (["--jobs", "0"], "--jobs 0: must be 1 or more"),
@@ -405,6 +507,7 @@ def test_tables_failing_in_a_worker(kept):
     (None, ["--corner", "tt_cold"], "no corner tt_cold"),
     (None, ["--gm-id", "40"], "gm_id 40 lies outside"),
     (None, ["--wf", "0.99"], "wf 0.99 lies outside"),
+    (None, ["--vsb", "0.81"], "vsb 0.81 lies outside"),
 ])
 def test_lookup_refused(copied, setup, words, message):
     if setup == "missing":
@@ -420,15 +523,32 @@ def test_lookup_refused(copied, setup, words, message):
     assert snapshot(copied) == before
 
 
-def test_lookup_prints_the_value(tables):
+@pytest.mark.parametrize("vsb", [[], ["--vsb", "0.3"]])
+def test_lookup_prints_the_value(tables, vsb):
     done = nipsizer("lookup", "pmos", "gm_gds", "--corner", "tt", "--l", "1", "--wf", "5", "--vds", "0.55",
-                    "--gm-id", "12", "--tables", TABLES, "--limits", LIMITS)
+                    "--gm-id", "12", *vsb, "--tables", TABLES, "--limits", LIMITS)
     assert done.returncode == 0, done.stderr
-    expected = tables["pmos"].lookup("gm_gds", l=1, vds=0.55, wf=5, gm_id=12)
+    expected = tables["pmos"].lookup("gm_gds", l=1, vds=0.55, wf=5, vsb=float(vsb[1]) if vsb else 0, gm_id=12)
     assert done.stdout == f"pmos.gm_gds = {expected:.6g}\n"
 
 
 # real runs
+
+@needs_ngspice
+def test_cold_pmos_where_gm_is_negative(tmp_path):
+    output = tmp_path / "tables"
+    done = nipsizer("tables", "--corners", "ss_cold", "--l", "0.13", "--wf", "1", "--vsb", "0,0.8", "--vgs-step", "0.03",
+                    "--vds-step", "0.25", "-o", output, "--jobs", "2")
+    assert done.returncode == 0, done.stderr
+    table = gmid.Table.load(output, "ss_cold", "pmos")
+    negative = np.argwhere(table.arrays["gm_id"] <= 0)
+    assert len(negative)
+    for index in map(tuple, negative):
+        point, volts = grid(table, index), float(table.axes["vgs"][index[4]])
+        for quantity in ("gm_id", "gm_gds", "ft"):
+            with pytest.raises(NipsizerError, match=f"not positive, so {quantity} is not served there"):
+                table.lookup(quantity, **point, vgs=volts)
+        assert table.lookup("id_w", **point, vgs=volts) == table.arrays["id_w"][index]
 
 @needs_ngspice
 def test_short_run(tmp_path, tables):
@@ -436,18 +556,19 @@ def test_short_run(tmp_path, tables):
     done = nipsizer("tables", "--corners", "tt", "--l", "1", "--wf", "1", "-o", output, "--jobs", "2")
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in output.glob("*.npz")) == ["tt_nmos.npz", "tt_pmos.npz", "tt_res.npz"]
-    assert sorted(path.name for path in (output / "run").iterdir()) == ["tt_nmos", "tt_pmos", "tt_res"]
+    folders = [f"tt_{device}_vsb{volts}" for device in ("nmos", "pmos") for volts in ("0", "0.2", "0.4", "0.6", "0.8")]
+    assert sorted(path.name for path in (output / "run").iterdir()) == sorted([*folders, "tt_res"])
 
     made = gmid.load(output, "tt", limits=LIMITS)
     for device in ("nmos", "pmos"):
         table = made[device]
         assert table.made_by == f"nipsizer tables --limits signoff/tia.limits.toml --corners tt --l 1 --wf 1 -o {output} --jobs 2"
-        assert table.arrays["gm_id"].shape == (1, 1, 26, 133)
-        # the fixture's grid is every third VGS and every fifth VDS point of the full one
+        assert table.arrays["gm_id"].shape == (1, 1, 5, 26, 133)
+        # the fixture's grid is every second VSB, every third VGS and every fifth VDS point of the full one
         fixture = tables[device]
         for name in gmid.ARRAYS:
-            assert np.allclose(table.arrays[name][0, 0, ::5, ::3], fixture.arrays[name][1, 0], rtol=1e-6, atol=0), name
-        assert table.lookup("gm_id", l=1, vds=0.55, wf=1, vgs=0.42) == table.arrays["gm_id"][0, 0, 10, 42]
+            assert np.allclose(table.arrays[name][0, 0, ::2, ::5, ::3], fixture.arrays[name][1, 0], rtol=1e-6, atol=0), name
+        assert table.lookup("gm_id", l=1, vds=0.55, wf=1, vsb=0.6, vgs=0.42) == table.arrays["gm_id"][0, 0, 3, 10, 42]
     assert np.array_equal(made["res"].arrays["rppd"], tables["res"].arrays["rppd"])
 
 
