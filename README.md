@@ -71,10 +71,10 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer guard-ring GDS --ring KIND:NET:DEV1,DEV2,... [--ring ...]` | checks each guard ring of a layout (see below), prints one line per ring that passes and one per failure, and exits with 1 when a ring fails |
 | `nipsizer antenna GDS [GDS ...] [--deck FILE] [--folder FOLDER]` | runs the kit's antenna deck on each layout (see below), prints one line per violated rule and one pass line per clean layout, and exits with 1 on any violation |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
-| `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
+| `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vsb V1,V2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
 | `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
 | `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations, prints each figure beside benches/hand.sp at one corner and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band |
-| `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables |
+| `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V [--vsb V] (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables, at a source-bulk reverse bias of 0 V unless `--vsb` is given |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
 When a command refuses its input or cannot write a file, it prints one line that starts with `nipsizer: ` on stderr and exits with status 2. A message about a file names that file. An error in the arguments is given in the same form, with a pointer to the command's `--help` in place of the usage text. Limits files, configurations and design points are read as UTF-8. `nipsizer layout` and `nipsizer tile` check their inputs before KLayout starts, and a failure inside the KLayout script is reported by the reason that the script gives.
@@ -105,16 +105,18 @@ The command exits with 2 when the deck or the kit is missing, klayout is not on 
 
 ## gm/ID tables
 
-`nipsizer tables` sweeps one finger of each device with its source and bulk tied, at every length and finger width of the grid, with VGS from 0 to 1.32 V and VDS from 0.05 to 1.3 V. The finger width is an axis of its own because the kit model does not scale with it. PMOS voltages are swept negative and stored as magnitudes. Each corner gives three files in `build/tables/`.
+`nipsizer tables` sweeps one finger of each device with its source at ground and its bulk reverse biased by VSB, at every length, finger width and VSB of the grid, with VGS from 0 to 1.32 V and VDS from 0.05 to 1.3 V. The NMOS bulk is held VSB below the source and the PMOS bulk VSB above it. The finger width is an axis of its own because the kit model does not scale with it. PMOS voltages are swept negative and stored as magnitudes. Each corner gives three files in `build/tables/`.
 
 | File | Axes | Arrays |
 |---|---|---|
-| `CORNER_nmos.npz`, `CORNER_pmos.npz` | l_um, wf_um, vds, vgs | id_w (A/um), gm_id (1/V), gds_id (1/V), gm_gds, cgg_w (F/um, overlap included), ft (Hz), vth (V) |
+| `CORNER_nmos.npz`, `CORNER_pmos.npz` | l_um, wf_um, vsb, vds, vgs | id_w (A/um), gm_id (1/V), gds_id (1/V), cgg_w (F/um, overlap included), vth (V), vdss (V, the PSP saturation voltage), all in float32 |
 | `CORNER_res.npz` | l_um, w_um | rppd, rhigh (Ohm, one segment at 0.1 V) |
 
-Every file also names its corner, device, kit and the command that made it. The default grid has 14 lengths from 0.13 to 8 um and finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11), in steps of 10 mV in VGS and 50 mV in VDS. Each deck runs in its own folder under `build/tables/run/`.
+gm_gds and ft (Hz) are derived from the stored arrays when a table is loaded. Every file also names its corner, device, kit and the command that made it, and its kit_models field holds the sha256 digest of the names and contents of the kit's ngspice model files and OSDI files (`libs.tech/ngspice/models` and `libs.tech/ngspice/osdi`). A table whose digest differs from that of the kit under `PDK_ROOT` is refused, with the command that rebuilds it. The default grid has 14 lengths from 0.13 to 8 um, finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11) and VSB of 0, 0.2, 0.4, 0.6 and 0.8 V, in steps of 10 mV in VGS and 50 mV in VDS. Each VSB of a device is swept by a deck of its own, which runs in its own folder under `build/tables/run/` (such as `tt_nmos_vsb0.4`). `benchmarks/tables_time.py` times the sweep of every corner and prints the count of decks and the size of the tables.
 
-A lookup gives the bias by gm/ID, by ID/W or by VGS. For gm/ID and ID/W the bias is found on each neighbouring grid curve, on the branch from the gm/ID peak upwards, and the quantity found there is interpolated between the curves by scipy's RegularGridInterpolator, linear in the logarithm of L, in the finger width and in VDS. ID/W and fT are interpolated in their logarithm. A value off the branch or off the grid is refused, so a gm/ID above the lower of the neighbouring peaks is refused between two lengths. A lookup on a grid point returns the stored value.
+A lookup gives the bias by gm/ID, by ID/W or by VGS, at a length, finger width, VDS and VSB. The VGS curves of the quantities it needs are interpolated at fixed VGS across the grid cell, linear in the logarithm of L, in the finger width and in VDS, with ID/W and fT taken in their logarithm where positive. Between grid VSB values the body effect shifts the curves along VGS, so rows of curves are made every 50 mV of VSB from the two neighbouring grid rows, each shifted onto the interpolated threshold (the mean of the kit's vth along the curve), and the lookup interpolates between those rows. For gm/ID and ID/W the bias is then found on the one interpolated curve, on the branch from its gm/ID peak upwards, and the quantity is read there. A gm/ID up to the peak of the interpolated curve is served, and a value off the branch or off the grid is refused. A lookup by VGS of gm_id, gm_gds or ft is refused where the interpolated gm/ID is not positive, as it is near VGS = 0 in a cold PMOS whose gate leakage outweighs its channel current. The other quantities are served there. A lookup on a grid point returns the stored value, or for gm_gds and ft the value derived on loading.
+
+`Table.curves(l, wf)` holds the curves of one length and finger width and makes each curve when a lookup first needs it. Its `lookup(quantity, vds, vsb=0.0, gm_id=None, id_w=None, vgs=None)` gives the value that `Table.lookup(quantity, l, vds, wf, vsb=0.0, gm_id=None, id_w=None, vgs=None)` gives, and a table keeps the curves of its last 64 lengths and finger widths for its own lookups. `benchmarks/lookup_time.py` prints the mean time of a lookup by gm/ID, by ID/W and by VGS on the tables of one corner, and the time of the first lookups at a new length and finger width.
 
 ## Least-area search
 
