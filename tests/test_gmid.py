@@ -124,7 +124,7 @@ def test_between_grid_points_by_vgs(tables, device):
 
 # vdss at fixed gm/id hardly moves with L or VSB, less than the error of interpolating the curves
 FLAT_VDSS = pytest.mark.xfail(strict=True, reason="nmos vdss at gm/id 12 moves by 0.2 to 0.9 % between the "
-                                                  "neighbours, and the interpolated curves put it 0.1 to 0.3 % above both")
+                                                  "neighbours, and the interpolated curves put it 0.1 % above both")
 
 
 def between_cases(quantities):
@@ -229,7 +229,7 @@ def test_weak_inversion_slope(tables, device):
     assert np.all(peaks[:, :, 0] < 1 / (1.2 * thermal))
     assert np.all(peaks > 1 / (1.5 * thermal))
 
-    # reverse bias thins the depletion capacitance, so the slope factor falls towards 1
+    # reverse bias widens the depletion layer under the gate, so its capacitance and the slope factor fall
     assert np.all(np.diff(peaks, axis=2) > 0)
     assert np.all(peaks < 1 / (1.1 * thermal))
 
@@ -550,6 +550,7 @@ def test_cold_pmos_where_gm_is_negative(tmp_path):
                 table.lookup(quantity, **point, vgs=volts)
         assert table.lookup("id_w", **point, vgs=volts) == table.arrays["id_w"][index]
 
+
 @needs_ngspice
 def test_short_run(tmp_path, tables):
     output = tmp_path / "tables"
@@ -567,7 +568,8 @@ def test_short_run(tmp_path, tables):
         # the fixture's grid is every second VSB, every third VGS and every fifth VDS point of the full one
         fixture = tables[device]
         for name in gmid.ARRAYS:
-            assert np.allclose(table.arrays[name][0, 0, ::2, ::5, ::3], fixture.arrays[name][1, 0], rtol=1e-6, atol=0), name
+            swept = table.arrays[name][0, 0, ::2, ::5, ::3]
+            assert np.allclose(swept, fixture.arrays[name][1, 0], rtol=1e-6, atol=0), name
         assert table.lookup("gm_id", l=1, vds=0.55, wf=1, vsb=0.6, vgs=0.42) == table.arrays["gm_id"][0, 0, 3, 10, 42]
     assert np.array_equal(made["res"].arrays["rppd"], tables["res"].arrays["rppd"])
 
