@@ -27,6 +27,10 @@ def main(argv=None):
         point = design.load(ROOT / path)
         times = []
         for _ in range(args.repeats):
+            # each search trial brings new sizes, so no curves are kept from the last repeat
+            for corner_tables in tables.values():
+                for table in (corner_tables["nmos"], corner_tables["pmos"]):
+                    table.forget_curves()
             start = time.perf_counter()
             for name, corner in limits.corners.items():
                 hand.Model(point, tables[name], corner.vdd).predict(name)

@@ -176,7 +176,10 @@ def hand_check(args):
     outside = []
     for name in corners:
         prediction, found = hand.check(args.design, args.tables, args.limits, args.folder, name)
-        lines += ["", f"at {name}", "", hand.table(found)]
+        lines += ["", f"at {name}", ""]
+        if prediction.refusal:
+            lines.append(f"no prediction: {prediction.refusal}")
+        lines.append(hand.table(found))
         outside += [f"{row.name} at {name}" for row in found if not row.inside]
     lines += ["", "bound of DR-1 on the standing current through r, with out 0.1 V above in",
               *(f"{name:<16} {value * 1e6:12.4g} uA" for name, value in prediction.bounds.items())]

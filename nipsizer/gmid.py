@@ -255,6 +255,10 @@ def sweep(corner, device, lengths, fingers, folder, vgs_step=VGS_STEP, vds_step=
         "vth": np.abs(read["vth"]),
         "vdss": read["vdss"],
     }
+
+    # a deck's raw file holds some 25 MB that the table keeps in full, so it goes once it is read; a failed
+    # deck keeps its raw file for a look
+    (folder / RAW).unlink()
     return {"l_um": np.asarray(lengths, dtype=float), "wf_um": np.asarray(fingers, dtype=float), "vds": vds,
             "vgs": vgs, **{name: values.astype(np.float32) for name, values in arrays.items()}}
 
@@ -453,6 +457,10 @@ class Table(_Stored):
         if self.fields["process"] != corner.process or not math.isclose(self.fields["temp"], corner.temp):
             raise NipsizerError(f"{self.path}: swept at {self.fields['process']} and {self.fields['temp']:g} C, "
                                 f"but corner {corner.name} is {corner.process} at {corner.temp:g} C")
+
+    def forget_curves(self):
+        """Drops the kept curves, as a run of new sizes would find them."""
+        self._curves.clear()
 
     def curves(self, l, wf):
         """The curves at length l and finger width wf in um, kept for the next lookups of that device."""

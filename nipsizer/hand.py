@@ -1,6 +1,7 @@
 import cmath
 import math
 import re
+from collections import defaultdict
 from dataclasses import dataclass, field
 
 from nipsizer import NipsizerError
@@ -194,6 +195,15 @@ class Prediction:
     nodes: dict
     figures: dict
     bounds: dict = field(default_factory=dict)
+    refusal: str = ""
+
+
+def refused(point, corner_name, reason):
+    """A prediction that the model could not make, whose every figure is missing and so lies outside its band."""
+    missing = math.nan
+    devices = {name: Device(missing, missing, missing, missing, missing, missing, missing, missing)
+               for name in point.needed()}
+    return Prediction(corner_name, devices, {}, defaultdict(lambda: missing), refusal=reason)
 
 
 @dataclass
@@ -480,7 +490,7 @@ def rows(prediction, simulated, bound=None):
     found.append(Row("second_gain", figures["second_gain"], simulated["1k"]["second_gain"], "V/V"))
     for label in RIN_FREQUENCIES_HZ:
         found.append(Row(f"rin_{label}", figures[f"rin_{label}_ohm"], simulated["1k"][f"rin_{label}_ohm"], "Ohm"))
-    found.append(Row("idd", figures["idd_ua"], simulated["1k"]["idd_ua"], "uA"))
+    found.append(Row("idd", figures["idd_ua"], simulated["idd_ua"], "uA"))
     for label in SOURCES_OHM:
         found.append(Row(f"loop_gain_{label}", figures[f"loop_gain_{label}"], simulated[label]["loop_gain"], "V/V"))
         found.append(Row(f"pole_{label}", figures[f"pole_{label}_hz"] / 1e3, simulated[label]["pole_hz"] / 1e3, "kHz"))
@@ -534,7 +544,9 @@ def simulate(point, corner, folder):
         (run_folder / OP_TABLE).unlink(missing_ok=True)
         found[label] = bench.simulate(Path(HAND_BENCH), corner, run_folder, point.cell, netlists, {"rsrc": label},
                                       list(AC_FIGURES))
-        if label == "1k":
+        # the 1 kOhm source is held at vref and feeds m2 with the input offset over it, so the devices are read
+        # where the source is all but open, as in the op bench
+        if label == "10meg":
             try:
                 text = (run_folder / OP_TABLE).read_text()
             except FileNotFoundError:
@@ -548,7 +560,8 @@ def simulate(point, corner, folder):
                                             {"rsrc": label}, ["pm_deg"])["pm_deg"]
 
     run_folder = Path(folder, f"{corner.name}_op")
-    bench.simulate(Path(OP_BENCH), corner, run_folder, point.cell, netlists, {}, ["idd_ua"])
+    found["idd_ua"] = bench.simulate(Path(OP_BENCH), corner, run_folder, point.cell, netlists, {},
+                                     ["idd_ua"])["idd_ua"]
     found["sat_margin_mv"] = sat_margin_mv((run_folder / ngspice.LOG).read_text(errors="replace"))
     return found
 
@@ -586,6 +599,22 @@ def predict(point, tables_folder, limits, corner_name):
     return Model(point, tables, corner.vdd).predict(corner_name)
 
 
+def predict_or_refuse(point, tables_folder, limits, corner_name):
+    """The prediction, or one whose figures are all missing where the model refuses the point at that corner.
+
+    The tables must load, and only the model's own refusal (a bias off the tables or one that does not settle)
+    is kept as a failed prediction.
+    """
+    from nipsizer import gmid, spec
+
+    corner = spec.corner(limits, corner_name)
+    tables = gmid.load(tables_folder, corner_name, kit=point.kit, limits=limits)
+    try:
+        return Model(point, tables, corner.vdd).predict(corner_name)
+    except NipsizerError as error:
+        return refused(point, corner_name, str(error))
+
+
 def check(design_path, tables_folder, limits_path, folder, corner_name="tt"):
     """Rows of the hand prediction beside ngspice at one corner, with DR-1's bound at ss_hot."""
     from nipsizer import design, spec
@@ -593,7 +622,7 @@ def check(design_path, tables_folder, limits_path, folder, corner_name="tt"):
     point = design.load(design_path)
     limits = spec.load(limits_path)
     corner = spec.corner(limits, corner_name)
-    prediction = predict(point, tables_folder, limits, corner_name)
+    prediction = predict_or_refuse(point, tables_folder, limits, corner_name)
     prediction.bounds = bounds(point, tables_folder, limits)
     simulated = simulate(point, corner, folder)
     bound = (prediction.bounds[BOUND_CORNER], simulated_bound(point, spec.corner(limits, BOUND_CORNER), folder))

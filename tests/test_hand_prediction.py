@@ -63,9 +63,12 @@ def results(tmp_path_factory):
 @needs_ngspice
 @pytest.mark.parametrize("point, corner, name", cases())
 def test_prediction(results, point, corner, name):
-    row = {row.name: row for row in results[point, corner][1]}[name]
+    prediction, found = results[point, corner]
+    row = {row.name: row for row in found}[name]
+    refusal = f" (no prediction: {prediction.refusal})" if prediction.refusal else ""
     assert row.inside, (f"{point} at {corner}, {name}: hand {row.predicted:.4g} {row.unit} against ngspice "
-                        f"{row.simulated:.4g} {row.unit}, ratio {row.ratio:.3f}, outside their band of {row.band:g}")
+                        f"{row.simulated:.4g} {row.unit}, ratio {row.ratio:.3f}, outside their band of "
+                        f"{row.band:g}{refusal}")
 
 
 @needs_ngspice
