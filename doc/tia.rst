@@ -325,22 +325,23 @@ The noise is dominated by the bias chain, whose devices are unfiltered. M1 copie
 Hand prediction
 ---------------
 
-nipsizer carries the thesis equations ("CMOS Electrochemical Camera for Biological Cell Impedance Imaging", section 2.2) in nipsizer/hand.py and predicts the cell from the gm/ID tables of the kit (``make tables``). Each transistor is looked up at the current that its mirror ratio gives and at the drain-source voltage that its neighbours give it, and the small-signal figures follow from equations 2.1 and 2.2, the gain of the second stage and the pole-splitting sum of the Miller pair. ``nipsizer hand designs/tia_hand.json`` prints the prediction beside benches/hand.sp at tt, and tests/test_hand_prediction.py requires every figure to lie within a factor of 1.5 of ngspice.
+nipsizer carries the thesis equations ("CMOS Electrochemical Camera for Biological Cell Impedance Imaging", section 2.2) in nipsizer/hand.py and predicts the cell from the gm/ID tables of the kit (``make tables``) at any corner, with the bleed on or off. Each transistor is looked up at the current that its mirror ratio gives and at the drain-source and source-bulk voltages that its neighbours give it, and the small-signal figures follow from equations 2.1 and 2.2, the gain of the second stage, the poles and zero of the Miller pair with its nulling resistor and M2 as a follower into the input node. ``nipsizer hand designs/tia.json --corner tt --corner ss_hot`` prints the prediction beside ngspice on the schematic netlist, and tests/test_hand_prediction.py requires every figure of both design points to lie within a factor of 1.5 of ngspice at the five corners.
 
-==========================  ==========  ==========
-Figure at tt                Hand        ngspice
-==========================  ==========  ==========
-pair gain                   23.44       24.14
-second-stage gain           32.81       33.81
-rin at 1 kHz                4.38 Ohm    4.35 Ohm
-loop gain, 1 kOhm source    175.2       168.9
-loop gain, 10 MOhm source   750.5       683.8
-dominant pole, 1 kOhm       114.5 kHz   106.5 kHz
-dominant pole, 10 MOhm      114.9 kHz   106.1 kHz
-supply current              56.28 uA    58.88 uA
-==========================  ==========  ==========
+==========================  ==================  ==================
+designs/tia.json            tt, hand / ngspice  ss_hot, hand / ngspice
+==========================  ==================  ==================
+pair gain                   23.33 / 22.53       20.85 / 20.03
+second-stage gain           26.39 / 26.55       21.61 / 21.70
+rin at 1 kHz                7.60 / 7.81 Ohm     13.76 / 14.28 Ohm
+rin at 1 MHz                41.12 / 42.90 Ohm   70.32 / 80.47 Ohm
+supply current              52.37 / 52.38 uA    52.32 / 52.34 uA
+loop gain, 10 MOhm source   515.3 / 498.9       364.4 / 350.9
+dominant pole, 10 MOhm      188.1 / 188.7 kHz   199.5 / 183.0 kHz
+phase margin, 10 MOhm       91.2 / 82.1 deg     87.8 / 83.8 deg
+least saturation margin     183.4 / 183.3 mV    99.3 / 99.5 mV
+==========================  ==================  ==================
 
-The figures are from studies/hand_prediction (``make study-hand_prediction``), whose results file also holds gm, gds and the drain current of every transistor. The widest gap is the output conductance of M2 (26.2 uS against 35.5 uS), because the tables have source and bulk tied and M2's source sits at vref. The bound of DR-1 on the standing current through R, with out 0.1 V above the input node, is 18.99 uA at ss_hot by hand and in benches/r_bound.sp, and at least that at every other corner.
+The figures are from studies/hand_prediction (``make study-hand_prediction``), whose results files hold every figure of both points at the five corners, with gm, gds and the drain current of every transistor. The phase margin is the widest gap at the ff corners (up to 28 % high at ff_hot), because the model leaves out the junction capacitance at the input node and the gate of M2. The bound of DR-1 on the standing current through R, with out 0.1 V above the input node, is 19.87 uA at ss_hot by hand and in benches/r_bound.sp. R is rhigh in designs/tia.json, so the least bound is 13.57 uA at ss_cold, where rhigh is highest, against 12.0 uA through R there.
 
 Continuous integration
 ----------------------

@@ -73,7 +73,7 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vsb V1,V2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
 | `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
-| `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations, prints each figure beside benches/hand.sp at one corner and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band |
+| `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME ...] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations at each corner given (tt by default), prints each figure beside ngspice and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band (see below) |
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V [--vsb V] (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables, at a source-bulk reverse bias of 0 V unless `--vsb` is given |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
 
@@ -112,11 +112,19 @@ The command exits with 2 when the deck or the kit is missing, klayout is not on 
 | `CORNER_nmos.npz`, `CORNER_pmos.npz` | l_um, wf_um, vsb, vds, vgs | id_w (A/um), gm_id (1/V), gds_id (1/V), cgg_w (F/um, overlap included), vth (V), vdss (V, the PSP saturation voltage), all in float32 |
 | `CORNER_res.npz` | l_um, w_um | rppd, rhigh (Ohm, one segment at 0.1 V) |
 
-gm_gds and ft (Hz) are derived from the stored arrays when a table is loaded. Every file also names its corner, device, kit and the command that made it, and its kit_models field holds the sha256 digest of the names and contents of the kit's ngspice model files and OSDI files (`libs.tech/ngspice/models` and `libs.tech/ngspice/osdi`). A table whose digest differs from that of the kit under `PDK_ROOT` is refused, with the command that rebuilds it. The default grid has 14 lengths from 0.13 to 8 um, finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11) and VSB of 0, 0.2, 0.4, 0.6 and 0.8 V, in steps of 10 mV in VGS and 50 mV in VDS. Each VSB of a device is swept by a deck of its own, which runs in its own folder under `build/tables/run/` (such as `tt_nmos_vsb0.4`). `benchmarks/tables_time.py` times the sweep of every corner and prints the count of decks and the size of the tables.
+gm_gds and ft (Hz) are derived from the stored arrays when a table is loaded. Every file also names its corner, device, kit and the command that made it, and its kit_models field holds the sha256 digest of the names and contents of the kit's ngspice model files and OSDI files (`libs.tech/ngspice/models` and `libs.tech/ngspice/osdi`). A table whose digest differs from that of the kit under `PDK_ROOT` is refused, with the command that rebuilds it. The default grid has 14 lengths from 0.13 to 8 um, finger widths of 0.3, 0.5, 1, 2, 3, 5, 7.5 and 10 um (the cell has 0.5 um fingers in M11) and VSB of 0, 0.2, 0.4, 0.6 and 0.8 V, in steps of 10 mV in VGS and 50 mV in VDS. Each VSB of a device is swept by a deck of its own, which runs in its own folder under `build/tables/run/` (such as `tt_nmos_vsb0.4`). The folder keeps the deck and its log, and the raw file of about 25 MB is removed once it has been read. `benchmarks/tables_time.py` times the sweep of every corner and prints the count of decks and the size of the tables.
 
 A lookup gives the bias by gm/ID, by ID/W or by VGS, at a length, finger width, VDS and VSB. The VGS curves of the quantities it needs are interpolated at fixed VGS across the grid cell, linear in the logarithm of L, in the finger width and in VDS, with ID/W and fT taken in their logarithm where positive. Between grid VSB values the body effect shifts the curves along VGS, so rows of curves are made every 50 mV of VSB from the two neighbouring grid rows, each shifted onto the interpolated threshold (the mean of the kit's vth along the curve), and the lookup interpolates between those rows. For gm/ID and ID/W the bias is then found on the one interpolated curve, on the branch from its gm/ID peak upwards, and the quantity is read there. A gm/ID up to the peak of the interpolated curve is served, and a value off the branch or off the grid is refused. A lookup by VGS of gm_id, gm_gds or ft is refused where the interpolated gm/ID is not positive, as it is near VGS = 0 in a cold PMOS whose gate leakage outweighs its channel current. The other quantities are served there. A lookup on a grid point returns the stored value, or for gm_gds and ft the value derived on loading.
 
 `Table.curves(l, wf)` holds the curves of one length and finger width and makes each curve when a lookup first needs it. Its `lookup(quantity, vds, vsb=0.0, gm_id=None, id_w=None, vgs=None)` gives the value that `Table.lookup(quantity, l, vds, wf, vsb=0.0, gm_id=None, id_w=None, vgs=None)` gives, and a table keeps the curves of its last 64 lengths and finger widths for its own lookups. `benchmarks/lookup_time.py` prints the mean time of a lookup by gm/ID, by ID/W and by VGS on the tables of one corner, and the time of the first lookups at a new length and finger width.
+
+## Hand model
+
+`nipsizer/hand.py` predicts a sized two-stage cell, with the bleed on or off, at any corner of the limits file. Every transistor is looked up in the gm/ID tables at the drain-source and source-bulk voltages that its neighbours give it. The source-bulk voltage is nonzero for M2 (its source is the input node at vref), M15 and M16 (stacked on the bias chain) and the PMOS pair, whose bulk is on vdd, so that its VSB is vdd less the tail voltage. The node voltages are updated together, one lookup each per step, until none moves by more than 10 uV, and a bias that has not settled in 60 steps is refused.
+
+From the bias the model gives the gain of the pair (thesis equation 2.2) and of the second stage, the supply current and the least VDS - VDsat over the transistors that are not diodes, read from the vdss array. The loop is the amplifier from the input node to the gate of M2, with the dominant pole of the Miller-compensated pair of stages, the second pole, the zero and pole of the nulling resistor, and M2 as a follower into the input node with the source, the line capacitance and the body effect of M2. The gate capacitance of M2 is bootstrapped by the follower's gain, as in DR-8. From the loop come the input resistance at 1 kHz and at 1 MHz with the source open (equation 2.1 where the gain is large), the loop gain and its 3 dB frequency at 1 kOhm and at 10 MOhm, and the phase margin at the three sources of the phase margin row.
+
+`nipsizer hand` sets each figure beside ngspice on the schematic netlist: the device currents, gm and gds from the operating point of benches/hand.sp with the 10 MOhm source, the gains, the input resistance, the loop gain and its 3 dB frequency from the same bench, the phase margins from benches/stb.sp, and the supply current and the saturation margin from benches/op.sp, read by benches/sat_margin.py as the sign-off reads it. A figure lies inside its band when the two agree within a factor of 1.5 either way (1.02 for the bound of DR-1). Where the model refuses a point at a corner, every figure of that corner is missing and counts as outside its band. `benchmarks/hand_time.py` times the prediction of a design point at the five corners on one core, with the tables loaded beforehand.
 
 ## Least-area search
 
@@ -132,4 +140,4 @@ A search that is killed can leave the last line of the journal cut short. Such a
 
 ## Continuous integration
 
-`.ci/run` checks that ngspice, klayout, magic, netgen and signoff are on the path, creates both environments, runs the tests, writes the netlists, the Hdl21 netlist in `build/cells/`, the layout and the two-channel tile, checks the guard rings, runs `make antenna`, and then runs every sign-off configuration in `signoff/`. It runs with an empty `HOME` and no input, installs python3-venv only when `python3 -m venv` does not work, and prints the time of each step. It stops at the first failed step before sign-off. Every sign-off configuration is run even when one fails, followed by `make vgs-check`, and a run fails when it exits non-zero or its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The script ends by printing `signoff/pending`.
+`.ci/run` checks that ngspice, klayout, magic, netgen and signoff are on the path, creates the environments, builds the gm/ID tables of every corner, which the hand prediction tests read, runs the tests, writes the netlists, the Hdl21 netlist in `build/cells/`, the layout and the two-channel tile, checks the guard rings, runs `make antenna`, and then runs every sign-off configuration in `signoff/`. It runs with an empty `HOME` and no input, installs python3-venv only when `python3 -m venv` does not work, and prints the time of each step. It stops at the first failed step before sign-off. Every sign-off configuration is run even when one fails, followed by `make vgs-check`, and a run fails when it exits non-zero or its last line is anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. The script ends by printing `signoff/pending`.
