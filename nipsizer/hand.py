@@ -160,7 +160,10 @@ MARGIN_SOURCES_OHM = {"1k": 1e3, "100k": 100e3, "10meg": 10e6}
 RIN_FREQUENCIES_HZ = {"1k": 1e3, "1m": 1e6}
 # every node voltage of the bias settles to this, which is far below what a figure can show
 SETTLE_V = 1e-5
-SETTLE_STEPS = 60
+SETTLE_STEPS = 90
+# the share of each step's change that a node takes, lowered every RELAXATION_STEPS steps
+RELAXATION = (1.0, 0.5, 0.25)
+RELAXATION_STEPS = 15
 # diodes cannot leave saturation, so the saturation margin skips them as benches/sat_margin.py does
 DIODE_V = 1e-3
 # the body effect of m2 by a central difference in vsb
@@ -289,11 +292,23 @@ class Model:
                        for name, device in point.transistors.items()}
         self.resistor_table = tables["res"]
 
+    def look(self, name, quantity, vds, vsb, **bias):
+        """A quantity of one device, with vds and vsb held to the tables' grid.
+
+        A device in deep triode, or one whose nodes have crossed, has a vds below the grid. It is looked up at the
+        grid's edge and keeps its own vds, so that its saturation margin shows the miss instead of a refusal.
+        """
+        curves = self.curves[name]
+        vds_axis, vsb_axis = curves.table.axes["vds"], curves.table.axes["vsb"]
+        vds = min(max(vds, float(vds_axis[0])), float(vds_axis[-1]))
+        vsb = min(max(vsb, float(vsb_axis[0])), float(vsb_axis[-1]))
+        return curves.lookup(quantity, vds, vsb, **bias)
+
     def current(self, name, vgs, vds, vsb=0.0):
-        return self.curves[name].lookup("id_w", vds, vsb, vgs=vgs) * self.point.transistors[name].w
+        return self.look(name, "id_w", vds, vsb, vgs=vgs) * self.point.transistors[name].w
 
     def vgs(self, name, ids, vds, vsb=0.0):
-        return self.curves[name].lookup("vgs", vds, vsb, id_w=ids / self.point.transistors[name].w)
+        return self.look(name, "vgs", vds, vsb, id_w=ids / self.point.transistors[name].w)
 
     def resistance(self, resistor):
         return resistor.segments * self.resistor_table.resistance(resistor.type, resistor.l, resistor.w)
@@ -309,31 +324,45 @@ class Model:
 
         v = {"nbias": 0.5, "ibias": 1.0, "ncas": 0.3, "pbias": vdd - 0.5, "out": vdd - 0.4, "g2": vref + 0.4,
              "tail": vref + 0.4, "mirror": 0.4, "x": 0.4}
-        for _ in range(SETTLE_STEPS):
+        for count in range(SETTLE_STEPS):
             old = dict(v)
-            v["nbias"] = self.vgs("m8", ibias, v["nbias"])
-            v["ibias"] = v["nbias"] + self.vgs("m16", ibias, v["ibias"] - v["nbias"], v["nbias"])
+            # a device near triode can make a node swing from step to step, so later steps go only part of the way
+            weight = RELAXATION[min(count // RELAXATION_STEPS, len(RELAXATION) - 1)]
+
+            def settle(node, value):
+                v[node] = old[node] + weight * (value - old[node])
+
+            settle("nbias", self.vgs("m8", ibias, v["nbias"]))
+            settle("ibias", v["nbias"] + self.vgs("m16", ibias, v["ibias"] - v["nbias"], v["nbias"]))
             i9 = self.current("m9", v["nbias"], v["ncas"])
-            v["ncas"] = v["ibias"] - self.vgs("m15", i9, v["pbias"] - v["ncas"], v["ncas"])
-            vsg10 = self.vgs("m10", i9, vdd - v["pbias"])
-            v["pbias"] = vdd - vsg10
+            settle("ncas", v["ibias"] - self.vgs("m15", i9, v["pbias"] - v["ncas"], v["ncas"]))
+            settle("pbias", vdd - self.vgs("m10", i9, vdd - v["pbias"]))
+            vsg10 = vdd - v["pbias"]
 
             i1 = self.current("m1", v["nbias"], vref)
             i13 = self.current("m13", vsg10, vdd - v["out"]) if self.bleed else 0.0
-            v["out"] = vdd - (i1 - i13) * r_load
-            v["g2"] = vref + self.vgs("m2", i1, v["out"] - vref, vref)
+            settle("out", vdd - (i1 - i13) * r_load)
+            settle("g2", vref + self.vgs("m2", i1, v["out"] - vref, vref))
 
             i7 = self.current("m7", vsg10, vdd - v["tail"])
-            v["mirror"] = self.vgs("m5", i7 / 2, v["mirror"])
-            v["tail"] = vref + self.vgs("m3", i7 / 2, v["tail"] - v["mirror"], vdd - v["tail"])
+            settle("mirror", self.vgs("m5", i7 / 2, v["mirror"]))
+            settle("tail", vref + self.vgs("m3", i7 / 2, v["tail"] - v["mirror"], vdd - v["tail"]))
 
             i12 = self.current("m12", vsg10, vdd - v["g2"])
-            v["x"] = self.vgs("m11", i12, v["g2"])
-            if max(abs(v[node] - old[node]) for node in v) < SETTLE_V:
+            settle("x", self.vgs("m11", i12, v["g2"]))
+            if max(abs(v[node] - old[node]) for node in v) < SETTLE_V * weight:
                 break
         else:
             raise NipsizerError(f"{point.source}: the bias did not settle to {SETTLE_V * 1e3:g} mV "
                                 f"in {SETTLE_STEPS} steps")
+
+        # the currents at the settled nodes
+        vsg10 = vdd - v["pbias"]
+        i9 = self.current("m9", v["nbias"], v["ncas"])
+        i1 = self.current("m1", v["nbias"], vref)
+        i13 = self.current("m13", vsg10, vdd - v["out"]) if self.bleed else 0.0
+        i7 = self.current("m7", vsg10, vdd - v["tail"])
+        i12 = self.current("m12", vsg10, vdd - v["g2"])
         v["in"] = vref
 
         devices = {
@@ -355,11 +384,11 @@ class Model:
         if self.bleed:
             devices["m13"] = Device(i13, vdd - v["out"], vsg10)
         for name, device in devices.items():
-            curves, width = self.curves[name], self.point.transistors[name].w
-            device.gm = curves.lookup("gm_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
-            device.gds = curves.lookup("gds_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
-            device.cgg = curves.lookup("cgg_w", device.vds, device.vsb, vgs=device.vgs) * width
-            device.vdss = curves.lookup("vdss", device.vds, device.vsb, vgs=device.vgs)
+            width = self.point.transistors[name].w
+            device.gm = self.look(name, "gm_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
+            device.gds = self.look(name, "gds_id", device.vds, device.vsb, vgs=device.vgs) * device.ids
+            device.cgg = self.look(name, "cgg_w", device.vds, device.vsb, vgs=device.vgs) * width
+            device.vdss = self.look(name, "vdss", device.vds, device.vsb, vgs=device.vgs)
         branches = {"ibias": ibias, "m10": i9, "m7": i7, "m12": i12, "r": i1 - i13, "m13": i13}
         return devices, v, branches, r_load
 

@@ -92,8 +92,9 @@ class Bound:
         return max(self.low - value, value - self.high) / self.scale
 
 
-def bounds(limits):
+def bounds(limits, allowances=None):
     """Binding rows of the limits file as constraints, tightened by the allowances, and the constraints of DR-3."""
+    allowances = ALLOWANCE if allowances is None else allowances
     found = []
     for row in limits.specs:
         if row.get("stretch") or "samples" in row:
@@ -101,7 +102,7 @@ def bounds(limits):
         bench_name, figure = row["figure"].split(".", 1)
         low = row.get("min", -math.inf)
         high = row.get("max", math.inf)
-        allowance = ALLOWANCE.get(row["name"], 0.0)
+        allowance = allowances.get(row["name"], 0.0)
         # the layout script draws only cells that tile at the pitch, which leave the n-well space free
         if row["name"] == "width":
             allowance = kit.NWELL_SPACE_UM

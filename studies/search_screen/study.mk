@@ -1,0 +1,3 @@
+.PHONY: study-search_screen
+study-search_screen: tables
+	$(PYTHON) -m studies.search_screen.run
