@@ -7,7 +7,7 @@ from nipsizer import NipsizerError, design, mismatch, spec
 from studies import common
 from studies.resistor_mismatch import run as study
 
-# the area law against the study's own 200-sample points; rppd runs above it at 0.5 um (see its README)
+# the area law understates rppd at 0.5 um by up to 24 %, as the study's README says
 STUDY_BAND = {"rppd": 0.25, "rhigh": 0.20}
 
 # a sample standard deviation of 40 samples scatters by 11 % (one sigma), and a slip of a factor of 2 must fail
