@@ -52,6 +52,9 @@ def test_load_resistor_in_40_samples(tmp_path):
     mean = sum(values) / len(values)
     assert abs(mean / found["copy"][0] - 1) * 100 < 3 * sigma / math.sqrt(len(values))
 
+    # the kit's draws have a mean of 1, which puts the copy above the plain library's value
+    assert found["copy"][0] > found["plain"][0] * 1.001
+
 
 def test_samples_repeat_with_their_seeds(tmp_path):
     chain = study.Geometry("rhigh", 1.0, 5.0, 2)
@@ -183,7 +186,7 @@ def test_header_as_the_sign_off_writes_it():
     assert list(corners) == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
     text = study.header(corners["ss_hot"], 7)
     assert "cornerRES.lib res_wcs_mismatch" in text and ".option seed=7" in text and ".temp 125" in text
-    plain = study.header(corners["ff_cold"], mismatch=False)
+    plain = study.header(corners["ff_cold"], sampled=False)
     assert plain.endswith("cornerRES.lib res_bcs\n.temp -40")
 
 

@@ -75,9 +75,9 @@ def row_corners(config=common.ROOT / common.CONFIG, row=ROW):
     return {name: spec.corner(limits, name) for name in names}
 
 
-def header(corner, seed=None, mismatch=True):
+def header(corner, seed=None, sampled=True):
     """Resistor models, seed and temperature of one run, as the sign-off writes them for a mismatch sample."""
-    library = f"res_{corner.res}_mismatch" if mismatch else f"res_{corner.res}"
+    library = f"res_{corner.res}_mismatch" if sampled else f"res_{corner.res}"
     lines = [f".lib {kit.models_folder()}/cornerRES.lib {library}"]
     if seed is not None:
         lines.append(f".option seed={seed}")
@@ -104,12 +104,12 @@ def chains_netlist(chains, copy=False):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, seed=None, mismatch=True):
+def deck(corner, seed=None, sampled=True):
     try:
         lines = files.read_text(DECK).splitlines()
     except FileNotFoundError:
         raise NipsizerError(f"{DECK}: no such deck") from None
-    return "\n".join([lines[0], header(corner, seed, mismatch), *lines[1:]]) + "\n"
+    return "\n".join([lines[0], header(corner, seed, sampled), *lines[1:]]) + "\n"
 
 
 def resistances(text, chains):
@@ -167,7 +167,7 @@ def measure(corner, chains, seeds, folder, workers=common.WORKERS):
     place = folder / "plain"
     place.mkdir(parents=True, exist_ok=True)
     files.write_text(place / CHAINS, text)
-    plain = run(deck(corner, mismatch=False), chains, place)
+    plain = run(deck(corner, sampled=False), chains, place)
     return {"samples": samples, "copy": copy, "plain": plain}
 
 
