@@ -406,14 +406,19 @@ def runs(constraints):
     return dict(sorted(found.items(), key=lambda item: ORDER.index(item[0][0])))
 
 
-def evaluate(data, limits, folder, stop_early=True, keep=False):
-    """Figures and violations of a design point at every corner, bench by bench, cheapest first."""
+def evaluate(data, limits, folder, stop_early=True, keep=False, constraints=None, adjust=None):
+    """Figures and violations of a design point at every corner, bench by bench, cheapest first.
+
+    constraints replaces the bounds of the limits file, and adjust maps a bound's name to a function of the point
+    and a simulated figure that gives the figure the bound judges.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     point = design.Design(data, "<trial>")
     netlists = {f"{point.cell}.spice": netlist.write(point, "nipsizer size"),
                 f"{point.cell}_bias.spice": netlist.write_bias(point, "nipsizer size")}
-    constraints = bounds(limits)
+    constraints = bounds(limits) if constraints is None else constraints
+    adjust = adjust or {}
     figures, violations = {}, {}
 
     # a row of fingers that cannot fit is refused before any run
@@ -444,7 +449,10 @@ def evaluate(data, limits, folder, stop_early=True, keep=False):
                     values = _run(name, dict(conditions), corner, folder / label, point, netlists,
                                   [bound.figure for bound in members])
                     for bound in members:
-                        figures.setdefault(bound.name, {})[corner_name] = values.get(bound.figure)
+                        value = values.get(bound.figure)
+                        if bound.name in adjust and value is not None:
+                            value = adjust[bound.name](point, value)
+                        figures.setdefault(bound.name, {})[corner_name] = value
             for bound in constraints:
                 if bound.bench == bench_name:
                     violations[bound.name] = worst(figures[bound.name], bound)[2]

@@ -166,3 +166,26 @@ def test_screen_takes_the_worst_corner(block):
     worst = min(margins, key=margins.get)
     expected = bound("sat_margin").violation(margins[worst])
     assert block.screen(HAND)["sat_margin"] == pytest.approx(expected)
+
+
+# zt with R's mismatch
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, missed", [(0.001, True), (-0.001, False)])
+def test_zt_with_mismatch_just_past_the_row(block, sign, margin, missed):
+    from nipsizer import mismatch
+
+    point = design.Design(SIGNED_OFF, "<point>")
+    r = point.resistors["r"]
+    three_sigma = 3 * mismatch.resistor_sigma_pct(r.type, r.w, r.l, r.segments)
+    zt = next(item for item in block.bounds() if item.name == "zt_error")
+    nominal = sign * (tia_space.ZT_MATCH["max"] - three_sigma + margin)
+    assert (zt.violation(tia_space.zt_with_mismatch(point, nominal)) > 0) is missed
+
+
+def test_narrow_r_leaves_less_room_for_the_nominal_error():
+    wide = json.loads(json.dumps(SIGNED_OFF))
+    narrow = json.loads(json.dumps(SIGNED_OFF))
+    narrow["resistors"]["r"]["w"] = 0.5
+    values = [tia_space.zt_with_mismatch(design.Design(data, "<point>"), 1.0) for data in (wide, narrow)]
+    assert values[1] > values[0] > 1.0

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from nipsizer import NipsizerError, design, gmid, hand, kit, optimise, spec
+from nipsizer import NipsizerError, design, gmid, hand, kit, mismatch, optimise, spec
 
 NAME = "tia"
 
@@ -257,6 +257,16 @@ class Space:
         return params, differences
 
 
+# the least-area search pushes R narrow, and R's mismatch then decides the zt_match row
+ZT_MATCH = next(row for row in spec.MISMATCH_ROWS if row["name"] == "zt_match")
+
+
+def zt_with_mismatch(point, zt_error_pct):
+    """The nominal Zt error with three standard deviations of R's mismatch, which zt_match holds within its max."""
+    r = point.resistors["r"]
+    return mismatch.zt_bound_pct(zt_error_pct, mismatch.resistor_sigma_pct(r.type, r.w, r.l, r.segments))
+
+
 def screened_figure(bound, figures):
     """The predicted figure of one corner that a bound reads, or None where the model predicts none."""
     family = bound.name.split("@")[0]
@@ -304,7 +314,11 @@ class Block:
         return self._loaded
 
     def bounds(self):
-        return optimise.bounds(spec.load(self.limits_path), ALLOWANCE)
+        """The bounds of the limits file with the allowances, and Zt held with R's mismatch (zt_with_mismatch)."""
+        found = optimise.bounds(spec.load(self.limits_path), ALLOWANCE)
+        limit = ZT_MATCH["max"]
+        return [optimise.Bound(bound.name, bound.bench, bound.figure, -math.inf, limit, limit, bound.params)
+                if bound.name == "zt_error" else bound for bound in found]
 
     def constraint_names(self):
         return [bound.name for bound in self.bounds()]
@@ -364,8 +378,9 @@ class Block:
                 beyond[bound.name] = (corner, value)
         return violations, beyond
 
-    def evaluate(self, data, folder):
-        return optimise.evaluate(data, spec.load(self.limits_path), folder)
+    def evaluate(self, data, folder, stop_early=True):
+        return optimise.evaluate(data, spec.load(self.limits_path), folder, stop_early=stop_early,
+                                 constraints=self.bounds(), adjust={"zt_error": zt_with_mismatch})
 
 
 # one length range for each group whatever the options, so that the sampler sees one distribution
