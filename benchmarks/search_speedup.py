@@ -24,24 +24,25 @@ def main(argv=None):
     parser.add_argument("--samplers", default="tpe,random", help="samplers of the budget runs")
     parser.add_argument("--budget-jobs", type=int, default=4, help="workers of each sampler run")
     parser.add_argument("--seed", type=int, default=optimise.SEED)
+    parser.add_argument("--batch", type=int, default=6, help="trials proposed before any of them is told")
     args = parser.parse_args(argv)
 
     folder = ROOT / "build/benchmarks/search"
     shutil.rmtree(folder, ignore_errors=True)
+    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND, folder / "tables")
     print(f"cores: {os.cpu_count()}")
     times = {}
     for jobs in [int(value) for value in args.jobs.split(",")]:
         start = time.monotonic()
-        optimise.search(args.trials, args.seed, jobs, None, f"speedup_{jobs}", folder / f"jobs_{jobs}",
-                        ROOT / optimise.LIMITS, ROOT / optimise.HAND)
+        optimise.search(block, args.trials, args.seed, jobs, args.batch, folder=folder / f"jobs_{jobs}")
         times[jobs] = time.monotonic() - start
         print(f"jobs {jobs}: {args.trials} trials in {times[jobs]:.1f} s, "
               f"speedup {times[min(times)] / times[jobs]:.2f} over {min(times)} job(s)")
 
     if args.budget:
         for kind in args.samplers.split(","):
-            study = optimise.search(args.budget, args.seed, args.budget_jobs, None, f"first_{kind}", folder / kind,
-                                    ROOT / optimise.LIMITS, ROOT / optimise.HAND, kind)
+            study = optimise.search(block, args.budget, args.seed, args.budget_jobs, args.batch, folder=folder / kind,
+                                    kind=kind)
             found = first_feasible(study)
             text = f"after {found} trials" if found else f"none in {args.budget} trials"
             print(f"{kind}: first feasible point {text}")

@@ -94,8 +94,11 @@ def main(argv=None):
                       help="trials added to the study (default 300); 0 picks the winner from the stored study")
     size.add_argument("--seed", type=int, default=7)
     size.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
-    size.add_argument("--storage", help="an RDB URL that workers on several machines share (default a journal file)")
-    size.add_argument("--study", default="tia")
+    size.add_argument("--batch", type=int, default=6,
+                      help="trials proposed before any of them is told (default 6)")
+    size.add_argument("--no-enqueue", action="store_true", help="leave the hand-sized point out of a new study")
+    size.add_argument("--storage", help="an RDB URL instead of the journal file")
+    size.add_argument("--study", help="name of the study (default tia and the digest of the search space)")
     size.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
     size.add_argument("--hand", default="designs/tia_hand.json", help="the hand-sized point, enqueued first")
     size.add_argument("--limits", default="signoff/tia.limits.toml", help="the corners and rows of the search")
@@ -238,11 +241,14 @@ def size_cell(args):
     from nipsizer import design, files, optimise, spec
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
-               f"--study {args.study} --sampler {args.sampler} --hand {args.hand} -o {args.output}")
+               f"--batch {args.batch} " + (f"--study {args.study} " if args.study else "")
+               + f"--sampler {args.sampler} --hand {args.hand} -o {args.output}"
+               + (" --no-enqueue" if args.no_enqueue else ""))
     config = spec.load(args.config)
     files.check_target(args.output)
-    study = optimise.search(args.trials, args.seed, args.jobs, args.storage, args.study, args.folder, args.limits,
-                            args.hand, args.sampler, command)
+    block = optimise.TiaBlock(args.limits, args.hand, Path(args.folder, "tables"))
+    study = optimise.search(block, args.trials, args.seed, args.jobs, args.batch, args.storage, args.study,
+                            args.folder, args.sampler, command, enqueue=not args.no_enqueue)
     trial, refused = optimise.finalists(study, config, args.folder)
     for loser, missed in refused:
         print(f"trial {loser.number} ({loser.value:.1f} um2) misses {', '.join(missed)} at the corners of "
@@ -261,7 +267,7 @@ def size_cell(args):
     hand = design.load(args.hand).data
     text, _ = optimise.report(config, {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
-    files.write_text(Path(args.folder, f"{args.study}_report.txt"), f"written by '{command}'\n\n" + text)
+    files.write_text(Path(args.folder, f"{study.study_name}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")
     return 0
 

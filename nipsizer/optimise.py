@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import os
@@ -20,10 +21,7 @@ FINALISTS = 20
 HAND = "designs/tia_hand.json"
 WINNER = "designs/tia.json"
 FOLDER = "build/search"
-STUDY = "tia"
 SEED = 7
-TRIALS = 300
-JOBS = 1
 
 # search space; each transistor is searched in a window around the hand-sized point
 LENGTHS_UM = (0.13, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
@@ -238,14 +236,25 @@ def propose(trial, hand, resistance):
     length = segment_length(resistance, kind, width, design.R_NOMINAL_KOHM * 1e3 / segments)
     data["resistors"] = {"r": {"type": kind, "w": width, "l": length, "segments": segments}}
     if data["options"]["amplifier"] == "two_stage":
-        rz = hand["resistors"].get("rz")
-        lengths = _around(rz["l"], RZ_SPAN_UM, RZ_LENGTH_UM) if rz else RZ_LENGTH_UM
-        segments = (max(RZ_SEGMENTS[0], rz["segments"] - 1), min(RZ_SEGMENTS[1], rz["segments"] + 1)) if rz else RZ_SEGMENTS
+        lengths, segments = rz_window(hand)
         data["resistors"]["rz"] = {"type": "rppd", "w": 0.5, "l": _float(trial, "rz_l", *lengths),
                                    "segments": trial.suggest_int("rz_segments", *segments)}
-    side = _float(trial, "cc_side", *_around(hand["capacitors"]["cc"]["w"], CC_SPAN_UM, CC_SIDE_UM))
+    side = _float(trial, "cc_side", *cc_window(hand))
     data["capacitors"] = {"cc": {"type": "cmim", "w": side, "l": side}}
     return data
+
+
+def rz_window(hand):
+    """(lengths, segment counts) that Rz is searched over."""
+    rz = hand["resistors"].get("rz")
+    if rz is None:
+        return RZ_LENGTH_UM, RZ_SEGMENTS
+    segments = (max(RZ_SEGMENTS[0], rz["segments"] - 1), min(RZ_SEGMENTS[1], rz["segments"] + 1))
+    return _around(rz["l"], RZ_SPAN_UM, RZ_LENGTH_UM), segments
+
+
+def cc_window(hand):
+    return _around(hand["capacitors"]["cc"]["w"], CC_SPAN_UM, CC_SIDE_UM)
 
 
 def segment_length(resistance, kind, width, target_ohm):
@@ -474,6 +483,75 @@ def _run(bench_name, params, corner, folder, point, netlists, wanted):
         return {}
 
 
+# the TIA as a block of the search
+
+def _finite(value):
+    return value if math.isfinite(value) else None
+
+
+class TiaBlock:
+    """Today's TIA search space as a block of search(): the windows around the hand-sized point."""
+
+    name = "tia"
+
+    def __init__(self, limits_path=LIMITS, hand_path=HAND, tables=Path(FOLDER, "tables")):
+        self.limits_path = Path(limits_path)
+        self.hand = design.load(hand_path).data
+        self.limits = spec.load(limits_path)
+        self.bounds = bounds(self.limits)
+        self.tables = Path(tables)
+        self.resistance = None
+
+    def __getstate__(self):
+        # workers only evaluate, so the resistor table stays in the main process
+        return {**self.__dict__, "resistance": None}
+
+    def description(self):
+        transistors = self.hand["transistors"]
+        found = {
+            "options": BUILT_OPTIONS,
+            "lengths_um": LENGTHS_UM,
+            "transistors": {name: {"type": device["type"], "window": window(self.hand, name)}
+                            for name, device in sorted(transistors.items())},
+            "groups": GROUPS,
+            "copies": COPIES,
+            "centroids": CENTROIDS,
+            "rows": [[list(row.devices), row.dummies, row.ring, row.separate] for row in ROWS],
+            "shared_rows": SHARED_ROWS,
+            "row_um": {"finger_extra": FINGER_EXTRA_UM, "ring": RING_UM, "row_extra": ROW_EXTRA_UM,
+                       "device_gap": DEVICE_GAP_UM, "room": WIDTH_ROOM_UM},
+            "vref_v": VREF_V,
+            "ibias_ua": IBIAS_UA,
+            "r": {"nominal_kohm": design.R_NOMINAL_KOHM, "width_um": R_WIDTH_UM, "segments": R_SEGMENTS},
+            "rz": rz_window(self.hand),
+            "cc_side_um": cc_window(self.hand),
+            "bounds": [{"name": bound.name, "bench": bound.bench, "figure": bound.figure, "low": _finite(bound.low),
+                        "high": _finite(bound.high), "scale": bound.scale, "params": bound.params}
+                       for bound in self.bounds],
+            "allowances": {**ALLOWANCE, "zt_mismatch_pct": ZT_MISMATCH_PCT, "width": kit.NWELL_SPACE_UM},
+        }
+        return json.loads(json.dumps(found))
+
+    def prepare(self):
+        gmid.build(self.limits_path, ["tt"], self.tables, jobs=1, runs=self.tables / "run", parts=("res",))
+        self.resistance = gmid.ResistorTable.load(self.tables, "tt")
+
+    def propose(self, trial):
+        return propose(trial, self.hand, self.resistance)
+
+    def screen(self, data):
+        return None
+
+    def evaluate(self, data, folder):
+        return evaluate(data, self.limits, folder)
+
+    def constraint_names(self):
+        return [bound.name for bound in self.bounds]
+
+    def known_points(self):
+        return [hand_params(self.hand)]
+
+
 # study
 
 def squash(violation):
@@ -545,7 +623,28 @@ def release_stale_lock(path):
         time.sleep(min(1.0, LOCK_GRACE_S - age))
 
 
-def stored_study(storage, folder, study_name):
+def space_digest(block):
+    """First 12 hex digits of the sha256 of the block's description."""
+    text = json.dumps(block.description(), sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def default_study(block):
+    return f"{block.name}-{space_digest(block)}"
+
+
+def check_space(study, where, digest):
+    """Refuses a study whose trials were drawn from another search space, or from one it did not record."""
+    stored = study.user_attrs.get("digest")
+    if stored is None:
+        raise NipsizerError(f"{where}: study {study.study_name} records no search space, so its trials cannot be "
+                            f"taken for search space {digest}")
+    if stored != digest:
+        raise NipsizerError(f"{where}: study {study.study_name} holds trials of search space {stored}, not of "
+                            f"this search's {digest}")
+
+
+def stored_study(storage, folder, study_name, digest):
     """The stored study that --trials 0 picks from, read without writing to its storage."""
     import optuna
 
@@ -560,9 +659,22 @@ def stored_study(storage, folder, study_name):
     if study_name not in optuna.get_all_study_names(storage):
         raise NipsizerError(f"{where}: holds no study {study_name}")
     study = optuna.load_study(study_name=study_name, storage=storage)
+    check_space(study, where, digest)
     if not study.trials:
         raise NipsizerError(f"{where}: study {study_name} holds no trials")
     return study
+
+
+def existing_study(storage, folder, study_name):
+    """The stored study of that name, read without writing to its storage, or None."""
+    import optuna
+
+    if not storage and not journal_path(folder, study_name).is_file():
+        return None
+    storage = storage_for(storage, folder, study_name)
+    if study_name not in optuna.get_all_study_names(storage):
+        return None
+    return optuna.load_study(study_name=study_name, storage=storage)
 
 
 def sampler(seed, kind="tpe"):
@@ -573,84 +685,143 @@ def sampler(seed, kind="tpe"):
     return optuna.samplers.TPESampler(seed=seed, multivariate=True, constant_liar=True)
 
 
-def objective(limits_path, hand, folder):
-    limits = spec.load(limits_path)
-    resistance = gmid.ResistorTable.load(Path(folder, "tables"), "tt")
-
-    def run(trial):
-        import optuna
-
-        # a violation is squashed below one unit and a bound that was not reached counts as one unit,
-        # so that a trial ranks by how far through the benches it got before by how far it missed
-        names = [bound.name for bound in bounds(limits)]
-        try:
-            data = propose(trial, hand, resistance)
-            result = evaluate(data, limits, Path(folder, "trials", f"trial_{trial.number:05d}"))
-        except NipsizerError as error:
-            for name in names:
-                trial.set_constraint(name, 1.0)
-            trial.set_user_attr("refused", str(error))
-            raise optuna.TrialPruned(str(error)) from None
-        for name in names:
-            trial.set_constraint(name, squash(result.violations[name]))
-        trial.set_user_attr("figures", result.figures)
-        trial.set_user_attr("design", data)
-        trial.set_user_attr("feasible", result.feasible)
-        return result.area
-
-    return run
+SAMPLERS = {"tpe": "optuna TPE", "random": "optuna random sampling"}
 
 
-def worker(index, share, study_name, storage, folder, limits_path, hand_path, seed, kind):
-    import optuna
+def search(block, trials, seed, jobs, batch, storage=None, study_name=None, folder=FOLDER, kind="tpe", command=None,
+           enqueue=True):
+    """Adds trials to the block's study in fixed batches of proposals, evaluated on jobs workers, and returns it.
 
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    hand = design.load(hand_path).data
-    study = optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
-                              sampler=sampler(seed + index, kind))
-    study.optimize(objective(limits_path, hand, folder), n_trials=share)
+    The block is any object with these members:
 
+    - name, a short name such as "tia".
+    - description(), a dict of its space, groups, options, bounds and allowances that json can write. Its digest
+      (space_digest) is stored in the study, and the default study name is the block's name and the digest
+      joined by a hyphen (default_study).
+    - propose(trial), the design point of a trial from its trial.suggest_* calls, run in the main process. A
+      NipsizerError refuses the point, and the trial is pruned with every constraint at 1.0 and the reason in user
+      attr "refused".
+    - screen(data), None or {constraint name: violation} of the misses it predicts, run in the main process. A
+      screened point is not evaluated. It is pruned with those violations squashed as evaluated ones are, the
+      other constraints at 1.0 (not reached) and the dict in user attr "screened". An empty dict screens nothing.
+    - evaluate(data, folder), the Result of a design point, run in a worker process with folder as its run folder.
+      The block is pickled with every call.
+    - constraint_names(), the names of the constraints in a fixed order.
+    - known_points(), parameter dicts that are enqueued first when enqueue is set and the study has no trials.
+    - prepare(), which may be left out. It readies what propose needs, such as tables, after the journal has been
+      checked and before the study is opened. A NipsizerError from it refuses the run.
 
-def search(trials=TRIALS, seed=SEED, jobs=JOBS, storage=None, study_name=STUDY, folder=FOLDER, limits_path=LIMITS,
-           hand_path=HAND, kind="tpe", command=None):
-    """Run the study to a fixed count of new trials, split over jobs worker processes; returns the study.
-
+    Each batch of `batch` trials is asked and proposed one after another in the main process, so that TPE's constant
+    liar sees the earlier trials of the batch as running. The trials are told in their order once all of the batch's
+    evaluations are back, so a seed, batch size and trial count give the same trials on any number of workers.
     With no new trials the stored study is returned as it is, and nothing is written to its storage.
     """
     import optuna
     from concurrent.futures import ProcessPoolExecutor
 
-    if trials < 0 or jobs < 1:
-        raise NipsizerError(f"--trials {trials} must be 0 or more and --jobs {jobs} 1 or more")
-    hand = design.load(hand_path).data
-    limits = spec.load(limits_path)
-    bounds(limits)
+    if trials < 0 or jobs < 1 or batch < 1:
+        raise NipsizerError(f"--trials {trials} must be 0 or more, and --jobs {jobs} and --batch {batch} 1 or more")
+    digest = space_digest(block)
+    study_name = study_name or default_study(block)
     folder = Path(folder)
-    if trials == 0:
-        return stored_study(storage, folder, study_name)
-    if not storage:
-        check_journal(journal_path(folder, study_name))
-        release_stale_lock(journal_path(folder, study_name))
-    gmid.build(limits_path, ["tt"], folder / "tables", jobs=1, runs=folder / "tables" / "run", parts=("res",))
-
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
-                                sampler=sampler(seed, kind), direction="minimize", load_if_exists=True)
-    if not study.trials:
-        study.set_user_attr("commit", commit())
-        study.set_user_attr("seed", seed)
-        study.set_user_attr("command", command or f"optimise.search(trials={trials}, seed={seed}, jobs={jobs})")
-        study.enqueue_trial(hand_params(hand))
+    if trials == 0:
+        return stored_study(storage, folder, study_name, digest)
 
-    shares = [trials // jobs + (1 if index < trials % jobs else 0) for index in range(jobs)]
-    arguments = (study_name, storage, str(folder), str(limits_path), str(hand_path), seed, kind)
-    if jobs == 1:
-        worker(0, shares[0], *arguments)
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            for future in [pool.submit(worker, index, share, *arguments) for index, share in enumerate(shares)]:
-                future.result()
-    return optuna.load_study(study_name=study_name, storage=storage_for(storage, folder, study_name))
+    # checks that write nothing
+    where = storage or journal_path(folder, study_name)
+    if not storage:
+        check_journal(where)
+    stored = existing_study(storage, folder, study_name)
+    if stored is not None:
+        check_space(stored, where, digest)
+    known = block.known_points() if enqueue else []
+    if not storage:
+        release_stale_lock(where)
+    if hasattr(block, "prepare"):
+        block.prepare()
+
+    # a later run on a study would draw the random start-up points of the first run again, so its seed is offset
+    # by the number of trials already there
+    start = len(stored.trials) if stored is not None else 0
+    study = optuna.create_study(study_name=study_name, storage=storage_for(storage, folder, study_name),
+                                sampler=sampler(seed + start, kind), direction="minimize", load_if_exists=True)
+    if stored is None:
+        study.set_user_attr("digest", digest)
+    runs = study.user_attrs.get("runs", [])
+    study.set_user_attr("runs", [*runs, {
+        "seed": seed, "sampler": kind, "trials": trials, "batch": batch, "jobs": jobs, "start": start,
+        "command": command or f"optimise.search({block.name}, {trials}, {seed}, {jobs}, {batch})",
+        "commit": commit()}])
+    if start == 0:
+        for params in known[:trials]:
+            study.enqueue_trial(params)
+
+    names = block.constraint_names()
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for first in range(0, trials, batch):
+            run_batch(study, block, pool, min(batch, trials - first), names, folder / "trials", len(runs))
+    return study
+
+
+def run_batch(study, block, pool, count, names, folder, run):
+    """Asks, proposes and screens count trials, evaluates the others on the pool and tells all in trial order.
+
+    An error other than a refusal fails every trial of the batch that is not told yet and is raised again.
+    """
+    from concurrent.futures import Future
+
+    import optuna
+
+    pruned = optuna.trial.TrialState.PRUNED
+    asked = []
+    try:
+        for _ in range(count):
+            trial = study.ask()
+            trial.set_user_attr("run", run)
+            try:
+                data = block.propose(trial)
+            except NipsizerError as error:
+                asked.append((trial, None, str(error)))
+                continue
+            misses = block.screen(data)
+            if misses:
+                asked.append((trial, data, dict(misses)))
+            else:
+                asked.append((trial, data, pool.submit(block.evaluate, data, folder / f"trial_{trial.number:05d}")))
+
+        # a violation is squashed below one unit and a bound that was not reached counts as one unit,
+        # so that a trial ranks by how far through the benches it got before by how far it missed
+        for trial, data, outcome in asked:
+            if isinstance(outcome, Future):
+                try:
+                    outcome = outcome.result()
+                except NipsizerError as error:
+                    outcome = str(error)
+            if isinstance(outcome, Result):
+                for name in names:
+                    trial.set_constraint(name, squash(outcome.violations[name]))
+                trial.set_user_attr("figures", outcome.figures)
+                trial.set_user_attr("design", data)
+                trial.set_user_attr("feasible", outcome.feasible)
+                study.tell(trial, outcome.area)
+            elif isinstance(outcome, str):
+                for name in names:
+                    trial.set_constraint(name, 1.0)
+                trial.set_user_attr("refused", outcome)
+                study.tell(trial, state=pruned)
+            else:
+                for name in names:
+                    trial.set_constraint(name, squash(outcome.get(name, math.inf)))
+                trial.set_user_attr("screened", outcome)
+                trial.set_user_attr("design", data)
+                study.tell(trial, state=pruned)
+    except BaseException:
+        for trial, _, outcome in asked:
+            if isinstance(outcome, Future):
+                outcome.cancel()
+            study.tell(trial, state=optuna.trial.TrialState.FAIL, skip_if_finished=True)
+        raise
 
 
 def feasible_trials(study):
@@ -692,15 +863,23 @@ def commit():
 
 
 def winner_point(study, trial, command):
-    """The winning design point, with the commands, seed, trial count and commit that made it."""
-    attributes = study.user_attrs
+    """The winning design point, with the run that made it, its seed, command and commit, and the picking command."""
+    runs = study.user_attrs.get("runs", [])
+    index = trial.user_attrs.get("run")
+    made = "an unrecorded run"
+    run = {}
+    if isinstance(index, int) and 0 <= index < len(runs):
+        run = runs[index]
+        workers = f"{run['jobs']} worker" + ("s" if run["jobs"] != 1 else "")
+        made = (f"run {index + 1} of {len(runs)}, {run['trials']} trials from trial {run['start']} of "
+                f"{SAMPLERS.get(run['sampler'], run['sampler'])} with seed {run['seed']} in batches of {run['batch']} "
+                f"on {workers}")
     data = dict(trial.user_attrs["design"])
-    data["made_by"] = (f"trial {trial.number} of study {study.study_name}, {len(study.trials)} trials of optuna TPE "
-                       f"with seed {attributes.get('seed', 'unrecorded')}, run by '{attributes.get('command', 'unrecorded')}' "
-                       f"from commit {attributes.get('commit', 'unrecorded')} and picked by '{command}'. It has the least "
-                       f"gate and resistor area that met every binding row and the constraints of DR-3 at the five "
-                       f"corners of the limits file and then at the crossings, on the schematic netlist, with the "
-                       f"allowances of the search")
+    data["made_by"] = (f"trial {trial.number} of study {study.study_name} ({len(study.trials)} trials), made by "
+                       f"{made}, run by '{run.get('command', 'unrecorded')}' from commit {run.get('commit', 'unrecorded')} "
+                       f"and picked by '{command}'. It has the least gate and resistor area that met every binding "
+                       f"row and the constraints of DR-3 at the five corners of the limits file and then at the "
+                       f"crossings, on the schematic netlist, with the allowances of the search")
     return data
 
 

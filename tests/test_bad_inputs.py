@@ -14,6 +14,12 @@ POINT = ROOT / "designs/tia_hand.json"
 LIMITS = ROOT / "signoff/tia.limits.toml"
 ROWS = ROOT / "signoff/parts/tia_mismatch.toml"
 
+# the search space of the default limits file and hand-sized point, and the journal of its study
+BLOCK = optimise.TiaBlock(LIMITS, POINT)
+DIGEST = optimise.space_digest(BLOCK)
+STUDY = optimise.default_study(BLOCK)
+JOURNAL = f"{STUDY}.journal"
+
 
 def tree(folder):
     return sorted(folder.rglob("*")), snapshot(folder)
@@ -104,8 +110,8 @@ def test_unknown_kit_in_hand_file(tmp_path):
 
 # study journals
 
-def journal(path, study="tia", trials=2):
-    """A journal of one study with finished trials, as a search leaves it."""
+def journal(path, study=STUDY, trials=2, digest=DIGEST):
+    """A journal of one study with finished trials, as a search of the given space leaves it."""
     import optuna
     from optuna.storages.journal import JournalFileBackend
 
@@ -113,6 +119,8 @@ def journal(path, study="tia", trials=2):
     path.parent.mkdir(parents=True, exist_ok=True)
     storage = optuna.storages.JournalStorage(JournalFileBackend(str(path)))
     made = optuna.create_study(study_name=study, storage=storage, direction="minimize")
+    if digest is not None:
+        made.set_user_attr("digest", digest)
     for number in range(trials):
         made.add_trial(optuna.trial.create_trial(value=300.0 + number))
     return path
@@ -140,7 +148,7 @@ def left_lock(path, age_s):
 
 @pytest.mark.parametrize("trials", ["0", "1"])
 def test_journal_cut_short(tmp_path, search, trials):
-    path = journal(search / "tia.journal")
+    path = journal(search / JOURNAL)
     path.write_bytes(path.read_bytes()[:-25])
     left_lock(path, 95)
     line = refuses(tmp_path, path, *size(search, "--trials", trials))
@@ -149,40 +157,57 @@ def test_journal_cut_short(tmp_path, search, trials):
 
 @pytest.mark.parametrize("trials", ["0", "1"])
 def test_journal_of_random_bytes(tmp_path, search, trials):
-    path = search / "tia.journal"
+    path = search / JOURNAL
     path.parent.mkdir()
     path.write_bytes(random.Random(15).randbytes(4096))
     assert "is not a record of an optuna journal" in refuses(tmp_path, path, *size(search, "--trials", trials))
 
 
 def test_pick_without_a_journal(tmp_path, search):
-    assert "no such journal" in refuses(tmp_path, search / "tia.journal", *size(search, "--trials", "0"))
+    assert "no such journal" in refuses(tmp_path, search / JOURNAL, *size(search, "--trials", "0"))
     assert not search.exists()
 
 
 def test_pick_from_an_empty_journal(tmp_path, search):
-    path = search / "tia.journal"
+    path = search / JOURNAL
     path.parent.mkdir()
     path.touch()
-    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("holds no study tia")
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith(f"holds no study {STUDY}")
 
 
 def test_pick_an_unknown_study(tmp_path, search):
-    path = journal(search / "tia.journal", study="other")
-    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("holds no study tia")
+    path = journal(search / JOURNAL, study="other")
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith(f"holds no study {STUDY}")
 
 
 def test_pick_from_a_study_without_trials(tmp_path, search):
-    path = journal(search / "tia.journal", trials=0)
-    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith("study tia holds no trials")
+    path = journal(search / JOURNAL, trials=0)
+    assert refuses(tmp_path, path, *size(search, "--trials", "0")).endswith(f"study {STUDY} holds no trials")
 
 
 def test_pick_leaves_the_journal_as_it_was(tmp_path, search):
-    journal(search / "tia.journal")
+    journal(search / JOURNAL)
     before = tree(tmp_path)
     done = nipsizer(*size(search, "--trials", "0"))
     assert done.returncode == 1 and done.stderr == "nipsizer: no feasible trial in 2\n", done.stderr
     assert tree(tmp_path) == before
+
+
+@pytest.mark.parametrize("trials", ["0", "1"])
+def test_study_of_another_space_is_refused(tmp_path, search, trials):
+    path = journal(search / "tia.journal", study="tia", digest="0123456789ab")
+    line = refuses(tmp_path, path, *size(search, "--trials", trials, "--study", "tia"))
+    assert line == (f"nipsizer: {path}: study tia holds trials of search space 0123456789ab, not of this "
+                    f"search's {DIGEST}")
+
+
+@pytest.mark.parametrize("trials", ["0", "1"])
+def test_study_without_a_space_is_refused(tmp_path, search, trials):
+    path = journal(search / "tia.journal", study="tia", digest=None)
+    left_lock(path, 95)
+    line = refuses(tmp_path, path, *size(search, "--trials", trials, "--study", "tia"))
+    assert line == (f"nipsizer: {path}: study tia records no search space, so its trials cannot be taken for search "
+                    f"space {DIGEST}")
 
 
 def test_stale_lock_is_removed_with_one_line(tmp_path, capsys):

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -449,10 +450,10 @@ def test_bleed_in_triode_is_rejected(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_twenty_trials_on_one_worker(tmp_path):
-    study = optimise.search(trials=20, seed=3, jobs=1, folder=tmp_path / "search", limits_path=ROOT / optimise.LIMITS,
-                            hand_path=ROOT / optimise.HAND)
+    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND, tmp_path / "search/tables")
+    study = optimise.search(block, 20, 3, 1, 6, folder=tmp_path / "search")
     assert len(study.trials) == 20
-    assert (tmp_path / "search/tia.journal").is_file()
+    assert (tmp_path / f"search/{optimise.default_study(block)}.journal").is_file()
     first = study.trials[0]
     assert first.params == optimise.hand_params(HAND)
     for trial in study.trials:
@@ -464,7 +465,42 @@ def test_twenty_trials_on_one_worker(tmp_path):
 
 def test_search_refuses_a_negative_count(tmp_path):
     with pytest.raises(NipsizerError, match="must be 0 or more"):
-        optimise.search(trials=-1, folder=tmp_path)
+        optimise.search(Bowl(), -1, 7, 1, 6, folder=tmp_path)
+
+
+@pytest.mark.parametrize("jobs, batch", [(0, 6), (1, 0)])
+def test_search_refuses_no_workers_or_an_empty_batch(tmp_path, jobs, batch):
+    with pytest.raises(NipsizerError, match="1 or more"):
+        optimise.search(Bowl(), 6, 7, jobs, batch, folder=tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_tia_block_digest_follows_its_space(monkeypatch):
+    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND)
+    digest = optimise.space_digest(block)
+    assert optimise.default_study(block) == f"tia-{digest}" and len(digest) == 12
+    json.dumps(block.description(), allow_nan=False)
+
+    # the hand point's notes leave the windows as they are, its lengths do not
+    renamed = copy.deepcopy(block)
+    renamed.hand["notes"] = "another note"
+    assert optimise.space_digest(renamed) == digest
+    moved = copy.deepcopy(block)
+    moved.hand["transistors"]["m2"]["l"] = 0.5
+    assert optimise.space_digest(moved) != digest
+
+    monkeypatch.setitem(optimise.ALLOWANCE, "rin", 12.0)
+    assert optimise.space_digest(block) != digest
+
+
+def test_tia_block_leaves_its_table_behind_when_pickled(resistance):
+    import pickle
+
+    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND)
+    block.resistance = resistance
+    copied = pickle.loads(pickle.dumps(block))
+    assert copied.resistance is None and block.resistance is resistance
+    assert optimise.space_digest(copied) == optimise.space_digest(block)
 
 
 def test_row_sweeping_two_conditions_is_refused_before_any_run(tmp_path):
@@ -579,3 +615,190 @@ def test_tracked_rows_keep_fingers_wide_enough(name, floor):
     device["w"] = round(0.6 * device["ng"], 4)
     _, (low, high, _), _ = optimise.window(hand, name)
     assert low == floor and high >= floor
+
+
+# the search driver on a stand-in block
+
+class Bowl:
+    """A stand-in block without ngspice: the area is a bowl whose least point lies outside the feasible region.
+
+    A point is feasible inside a disc and above a line. Points with x above screen_above are screened, points with
+    y below refuse_below are refused, and each evaluation leaves a file in its run folder, so that the calls can
+    be counted across processes.
+    """
+
+    name = "bowl"
+
+    def __init__(self, radius=1.0, screen_above=None, refuse_below=None):
+        self.radius = radius
+        self.screen_above = screen_above
+        self.refuse_below = refuse_below
+
+    def description(self):
+        return {"space": {"x": [-2.0, 2.0], "y": [-2.0, 2.0]}, "radius": self.radius,
+                "screen_above": self.screen_above, "refuse_below": self.refuse_below}
+
+    def propose(self, trial):
+        x = trial.suggest_float("x", -2.0, 2.0)
+        y = trial.suggest_float("y", -2.0, 2.0)
+        if self.refuse_below is not None and y < self.refuse_below:
+            raise NipsizerError(f"y {y:.3f} is below {self.refuse_below}")
+        return {"x": x, "y": y}
+
+    def screen(self, data):
+        if self.screen_above is not None and data["x"] > self.screen_above:
+            return {"reach": data["x"] - self.screen_above}
+        return None
+
+    def evaluate(self, data, folder):
+        # unequal run times, so that three workers finish out of order
+        time.sleep(0.05 * abs(data["y"]))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "evaluated").write_text(json.dumps(data))
+        x, y = data["x"], data["y"]
+        violations = {"reach": x * x + y * y - self.radius ** 2, "slope": 0.5 - x - y}
+        return optimise.Result((x - 1.0) ** 2 + (y - 1.0) ** 2 + 1.0, {"x": x, "y": y}, violations, True)
+
+    def constraint_names(self):
+        return ["reach", "slope"]
+
+    def known_points(self):
+        return [{"x": 0.0, "y": 0.0}]
+
+
+class BrokenBowl(Bowl):
+    def evaluate(self, data, folder):
+        if data["x"] > 0:
+            raise ValueError("broken evaluation")
+        return super().evaluate(data, folder)
+
+
+def trials_of(study):
+    return [(trial.number, trial.state, trial.params, trial.value, trial.constraints, trial.user_attrs)
+            for trial in study.trials]
+
+
+def test_batches_repeat_on_one_and_three_workers(tmp_path):
+    import optuna
+
+    block = Bowl(screen_above=1.5, refuse_below=-1.5)
+    one = optimise.search(block, 26, 5, 1, 6, folder=tmp_path / "one")
+    three = optimise.search(block, 26, 5, 3, 6, folder=tmp_path / "three")
+    assert len(one.trials) == len(three.trials) == 26
+    for left, right in zip(trials_of(one), trials_of(three)):
+        assert left == right
+
+    # the runs end in a cut batch, go on past TPE's ten random trials, and hold every kind of outcome
+    attributes = [trial.user_attrs for trial in one.trials]
+    assert any("screened" in found for found in attributes) and any("refused" in found for found in attributes)
+    assert any(trial.state == optuna.trial.TrialState.COMPLETE and trial.user_attrs["feasible"]
+               for trial in one.trials)
+
+
+def test_same_batch_size_repeats_and_another_may_differ(tmp_path):
+    block = Bowl()
+    four = [trials_of(optimise.search(block, 24, 5, 2, 4, folder=tmp_path / f"four_{index}")) for index in range(2)]
+    six = trials_of(optimise.search(block, 24, 5, 2, 6, folder=tmp_path / "six"))
+    assert four[0] == four[1]
+    assert four[0] != six
+
+
+def test_journal_of_another_space_is_refused(tmp_path):
+    folder = tmp_path / "search"
+    first, second = Bowl(), Bowl(radius=1.5)
+    optimise.search(first, 3, 5, 1, 3, study_name="shared", folder=folder)
+    path = folder / "shared.journal"
+    before = {found: found.read_bytes() for found in folder.rglob("*") if found.is_file()}
+    message = (f"{path}: study shared holds trials of search space {optimise.space_digest(first)}, not of this "
+               f"search's {optimise.space_digest(second)}")
+    for trials in (0, 3):
+        with pytest.raises(NipsizerError) as caught:
+            optimise.search(second, trials, 5, 1, 3, study_name="shared", folder=folder)
+        assert str(caught.value) == message
+    assert {found: found.read_bytes() for found in folder.rglob("*") if found.is_file()} == before
+
+    # under their default names the two spaces keep apart
+    assert optimise.default_study(first) != optimise.default_study(second)
+    study = optimise.search(second, 3, 5, 1, 3, folder=folder)
+    assert study.study_name == optimise.default_study(second) and len(study.trials) == 3
+    assert (folder / f"{study.study_name}.journal").is_file()
+
+
+def two_runs(folder):
+    block = Bowl()
+    optimise.search(block, 4, 1, 1, 2, folder=folder, command="first run")
+    return optimise.search(block, 3, 2, 2, 3, folder=folder, command="second run")
+
+
+def test_runs_record_their_own_seed_command_and_commit(tmp_path):
+    study = two_runs(tmp_path / "search")
+    commit = optimise.commit()
+    assert study.user_attrs["runs"] == [
+        {"seed": 1, "sampler": "tpe", "trials": 4, "batch": 2, "jobs": 1, "start": 0, "command": "first run",
+         "commit": commit},
+        {"seed": 2, "sampler": "tpe", "trials": 3, "batch": 3, "jobs": 2, "start": 4, "command": "second run",
+         "commit": commit}]
+    assert [trial.user_attrs["run"] for trial in study.trials] == [0, 0, 0, 0, 1, 1, 1]
+    assert study.user_attrs["digest"] == optimise.space_digest(Bowl())
+
+    # the known point goes into a study without trials only
+    assert [trial.params for trial in study.trials].count({"x": 0.0, "y": 0.0}) == 1
+    assert study.trials[0].params == {"x": 0.0, "y": 0.0}
+
+
+def test_known_points_can_be_left_out(tmp_path):
+    study = optimise.search(Bowl(), 3, 1, 1, 3, folder=tmp_path, enqueue=False)
+    assert {"x": 0.0, "y": 0.0} not in [trial.params for trial in study.trials]
+
+
+def test_winner_names_the_run_that_made_it(tmp_path):
+    study = two_runs(tmp_path / "search")
+    commit = optimise.commit()
+    early = optimise.winner_point(study, study.trials[1], "pick")["made_by"]
+    late = optimise.winner_point(study, study.trials[5], "pick")["made_by"]
+    assert early.startswith(f"trial 1 of study {study.study_name} (7 trials), made by run 1 of 2, 4 trials from trial "
+                            f"0 of optuna TPE with seed 1 in batches of 2 on 1 worker, run by 'first run' from commit "
+                            f"{commit} and picked by 'pick'. ")
+    assert late.startswith(f"trial 5 of study {study.study_name} (7 trials), made by run 2 of 2, 3 trials from trial "
+                           f"4 of optuna TPE with seed 2 in batches of 3 on 2 workers, run by 'second run' from commit "
+                           f"{commit} and picked by 'pick'. ")
+
+
+def test_screened_trials_are_not_evaluated(tmp_path):
+    import optuna
+
+    study = optimise.search(Bowl(screen_above=0.0), 12, 5, 2, 4, folder=tmp_path)
+    screened = [trial for trial in study.trials if "screened" in trial.user_attrs]
+    evaluated = sorted(path.parent.name for path in (tmp_path / "trials").glob("*/evaluated"))
+    assert screened and len(screened) < 12
+    assert evaluated == [f"trial_{trial.number:05d}" for trial in study.trials if trial not in screened]
+    for trial in screened:
+        miss = trial.params["x"]
+        assert trial.state == optuna.trial.TrialState.PRUNED
+        assert trial.user_attrs["screened"] == {"reach": miss}
+        assert trial.constraints == {"reach": miss / (1 + miss), "slope": 1.0}
+
+
+def test_refused_proposal_is_pruned_with_every_constraint_missed(tmp_path):
+    import optuna
+
+    study = optimise.search(Bowl(refuse_below=0.0), 8, 5, 1, 4, folder=tmp_path)
+    refused = [trial for trial in study.trials if "refused" in trial.user_attrs]
+    assert refused and len(refused) < 8
+    for trial in refused:
+        assert trial.state == optuna.trial.TrialState.PRUNED
+        assert trial.constraints == {"reach": 1.0, "slope": 1.0}
+        assert trial.user_attrs["refused"] == f"y {trial.params['y']:.3f} is below 0.0"
+        assert not (tmp_path / "trials" / f"trial_{trial.number:05d}").exists()
+
+
+def test_broken_evaluation_fails_its_batch(tmp_path):
+    import optuna
+
+    with pytest.raises(ValueError, match="broken evaluation"):
+        optimise.search(BrokenBowl(), 12, 5, 2, 4, folder=tmp_path)
+    study = optuna.load_study(study_name=optimise.default_study(BrokenBowl()),
+                              storage=optimise.storage_for(None, tmp_path, optimise.default_study(BrokenBowl())))
+    states = [trial.state for trial in study.trials]
+    assert optuna.trial.TrialState.RUNNING not in states
+    assert states[-4:] == [optuna.trial.TrialState.FAIL] * 4
