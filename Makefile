@@ -62,13 +62,13 @@ $(KPEX_VENV): nipsizer/pex/requirements.txt
 	touch $@
 
 # the committed winner is kept; 'make size' runs the search again and rewrites it
-SEARCH = nipsizer size tia --trials 2000 --seed 7 --jobs 7 --study tia --hand $(HAND) -o $(DESIGN)
+SEARCH = nipsizer size tia --trials 2000 --seed 7 --jobs 6 --batch 6 --hand $(HAND) -o $(DESIGN)
 
 $(DESIGN):
 	$(MAKE) size
 
 size: $(VENV)
-	rm -f build/search/tia.journal build/search/tia.journal.lock
+	rm -f build/search/tia*.journal build/search/tia*.journal.lock
 	$(PYTHON) -m $(SEARCH)
 
 # cells/tia.spice comes from the plain writer, so that the rebuilt check sets Hdl21's netlist beside it

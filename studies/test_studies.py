@@ -281,6 +281,21 @@ def test_search_summary_of_a_journal(tmp_path):
                                       "least_trial": 2}
 
 
+def test_search_summary_of_a_study_named_by_its_space(tmp_path):
+    import optuna
+    from optuna.storages.journal import JournalFileBackend
+
+    from studies.search import attempts
+
+    path = tmp_path / "tia-0123456789ab.journal"
+    study = optuna.create_study(study_name="tia-0123456789ab",
+                                storage=optuna.storages.JournalStorage(JournalFileBackend(str(path))))
+    study.set_user_attr("runs", [{"commit": "abc1234", "seed": 7}, {"commit": "def5678", "seed": 8}])
+    study.add_trial(optuna.trial.create_trial(value=300.0, constraints={"rin": 0.2}, user_attrs={"feasible": False}))
+    assert attempts.summary(path) == {"commit": "abc1234", "trials": 1, "feasible": 0, "first": None,
+                                      "least_um2": None, "least_trial": None}
+
+
 def test_search_summary_refuses_a_missing_journal(tmp_path):
     from studies.search import attempts
 

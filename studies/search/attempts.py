@@ -5,13 +5,17 @@ from nipsizer import NipsizerError, files, optimise
 from studies import common
 
 
-def summary(path, study_name="tia"):
-    """(commit, trials, feasible, first feasible trial, least area and its trial) of one stored study."""
+def summary(path, study_name=None):
+    """(commit, trials, feasible, first feasible trial, least area and its trial) of one stored study.
+
+    The study is named after its journal unless given, and the commit is that of its first run.
+    """
     import optuna
     from optuna.storages.journal import JournalFileBackend
 
     if not Path(path).is_file():
         raise NipsizerError(f"{path}: no such journal")
+    study_name = study_name or Path(path).stem
     optuna.logging.set_verbosity(optuna.logging.ERROR)
     try:
         study = optuna.load_study(study_name=study_name,
@@ -20,7 +24,9 @@ def summary(path, study_name="tia"):
         raise NipsizerError(f"{path}: no study {study_name}") from None
     feasible = optimise.feasible_trials(study)
     least = optimise.best(study)
-    return {"commit": study.user_attrs.get("commit", "unrecorded"), "trials": len(study.trials),
+    runs = study.user_attrs.get("runs")
+    commit = runs[0]["commit"] if runs else study.user_attrs.get("commit", "unrecorded")
+    return {"commit": commit, "trials": len(study.trials),
             "feasible": len(feasible), "first": feasible[0].number if feasible else None,
             "least_um2": round(least.value, 1) if least else None, "least_trial": least.number if least else None}
 

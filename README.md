@@ -72,7 +72,7 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer antenna GDS [GDS ...] [--deck FILE] [--folder FOLDER]` | runs the kit's antenna deck on each layout (see below), prints one line per violated rule and one pass line per clean layout, and exits with 1 on any violation |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vsb V1,V2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
-| `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
+| `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--batch B] [--no-enqueue] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
 | `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME ...] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations at each corner given (tt by default), prints each figure beside ngspice and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band (see below) |
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V [--vsb V] (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables, at a source-bulk reverse bias of 0 V unless `--vsb` is given |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
@@ -132,7 +132,13 @@ From the bias the model gives the gain of the pair (thesis equation 2.2) and of 
 
 A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
 
-The study is kept in `build/search/STUDY.journal`, and running the command again with the same study adds trials to it. `--storage` takes an RDB URL instead, such as `postgresql://HOST/DB`, so that workers on several machines share one study. `--jobs N` starts N worker processes that split the trial count, and every ngspice run has one thread and a folder of its own under `build/search/trials/`. With more than one worker the order in which trials finish steers the sampler, so a run is repeated exactly only with one worker. After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study without new trials and writes nothing to the study. It refuses a missing journal, a study that the journal or database does not hold, and a study without trials. The winner is written with the commands, seed, trial count and commit in its `made_by` field, and is signed off like any design point.
+The study is kept in `build/search/STUDY.journal`. Its default name is `tia-` followed by the digest of the search space, the first 12 hex digits of the sha256 of the space's description (windows, groups, options, rows, bounds and allowances), and the digest is stored in the study. A run on an unchanged space adds its trials to the study, and a changed space starts a study of its own. `--study NAME` gives another name, and a study whose stored digest differs from the search's, or which stores none, is refused with one line before anything is written, because its trials were drawn from parameters that meant other things. `--storage` takes an RDB URL instead of the journal, such as `postgresql://HOST/DB`.
+
+Trials are proposed in batches of `--batch` (6 by default). The main process asks for the trials of a batch one after another, so that TPE's constant liar sees the earlier ones as running, and hands their design points to `--jobs` worker processes. Every ngspice run has one thread and a folder of its own under `build/search/trials/`. The trials of a batch are told to the sampler in their order once all of them are back, so a run with the same seed, batch size and trial count gives the same trials on any number of workers. Another batch size gives other trials, and workers beyond the batch size stay idle. The hand-sized point is enqueued only into a study without trials, and not at all with `--no-enqueue`. Every run appends its seed, sampler, command, commit, trial count, batch size, worker count and first trial number to the study's list of runs, and each trial names its run. A later run on a study offsets the sampler's seed by the number of trials already there, so that it does not draw the random start-up points of the first run again.
+
+After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study of the same search space without new trials and writes nothing to the study. It refuses a missing journal, a study that the journal or database does not hold, a study of another space and a study without trials. The winner is written with the run that made it (its seed, command and commit) and the picking command in its `made_by` field, and is signed off like any design point. The figures of the winner and the hand-sized point are also written to `build/search/STUDY_report.txt`.
+
+The driver in `nipsizer/optimise.py` takes any block that proposes, screens and evaluates design points, with the interface given in the docstring of `search`. The TIA's space is `TiaBlock`, which screens nothing.
 
 A search that is killed can leave the last line of the journal cut short. Such a journal, or one that holds anything but optuna's records, is refused and left as it is, because optuna would append its next record to the cut line and could not read the journal again. A killed search can also leave `build/search/STUDY.journal.lock` behind. The next run that adds trials removes the lock once it is 30 s old, the grace period that optuna itself waits before it breaks a lock, and prints one line on stderr when it does. A younger lock is waited for, because a live run holds it only while it appends.
 
