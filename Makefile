@@ -62,12 +62,14 @@ $(KPEX_VENV): nipsizer/pex/requirements.txt
 	touch $@
 
 # the committed winner is kept; 'make size' runs the search again and rewrites it
-SEARCH = nipsizer size tia --trials 2000 --seed 7 --jobs 6 --batch 6 --hand $(HAND) -o $(DESIGN)
+# the signed-off point, when there is one, and the hand-sized point are mapped into the space and tried first
+SEARCH = nipsizer size tia --trials 2000 --seed 7 --jobs 6 --batch 6 --hand $(HAND) -o $(DESIGN) \
+	$(foreach point,$(wildcard $(DESIGN)) $(HAND),--enqueue $(point))
 
 $(DESIGN):
 	$(MAKE) size
 
-size: $(VENV)
+size: $(VENV) tables
 	rm -f build/search/tia*.journal build/search/tia*.journal.lock
 	$(PYTHON) -m $(SEARCH)
 

@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from nipsizer import optimise
+from nipsizer.generators import tia_space
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,9 +28,9 @@ def main(argv=None):
     parser.add_argument("--batch", type=int, default=6, help="trials proposed before any of them is told")
     args = parser.parse_args(argv)
 
-    folder = ROOT / "build/benchmarks/search"
+    folder = ROOT / "build/benchmarks/speedup"
     shutil.rmtree(folder, ignore_errors=True)
-    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND, folder / "tables")
+    block = tia_space.Block(ROOT / optimise.LIMITS, ROOT / "build/tables")
     print(f"cores: {os.cpu_count()}")
     times = {}
     for jobs in [int(value) for value in args.jobs.split(",")]:

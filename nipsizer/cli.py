@@ -96,11 +96,13 @@ def main(argv=None):
     size.add_argument("--jobs", type=int, default=1, help="worker processes (default 1)")
     size.add_argument("--batch", type=int, default=6,
                       help="trials proposed before any of them is told (default 6)")
-    size.add_argument("--no-enqueue", action="store_true", help="leave the hand-sized point out of a new study")
+    size.add_argument("--enqueue", action="append", default=[], metavar="DESIGN",
+                      help="a design point mapped into the space and tried first in a new study, may be repeated")
+    size.add_argument("--tables", default="build/tables", help="the gm/ID tables of every corner (make tables)")
     size.add_argument("--storage", help="an RDB URL instead of the journal file")
     size.add_argument("--study", help="name of the study (default tia and the digest of the search space)")
     size.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
-    size.add_argument("--hand", default="designs/tia_hand.json", help="the hand-sized point, enqueued first")
+    size.add_argument("--hand", default="designs/tia_hand.json", help="the hand-sized point, reported beside the winner")
     size.add_argument("--limits", default="signoff/tia.limits.toml", help="the corners and rows of the search")
     size.add_argument("--config", default="signoff/tia.toml", help="the corners at which the finalists are run")
     size.add_argument("--folder", default="build/search", help="journal, tables and trial run folders")
@@ -239,17 +241,21 @@ def size_cell(args):
     from pathlib import Path
 
     from nipsizer import design, files, optimise, spec
+    from nipsizer.generators import tia_space
 
     command = (f"nipsizer size {args.cell} --trials {args.trials} --seed {args.seed} --jobs {args.jobs} "
                f"--batch {args.batch} " + (f"--study {args.study} " if args.study else "")
                + f"--sampler {args.sampler} --hand {args.hand} -o {args.output}"
-               + (" --no-enqueue" if args.no_enqueue else ""))
+               + "".join(f" --enqueue {path}" for path in args.enqueue))
     config = spec.load(args.config)
     files.check_target(args.output)
-    block = optimise.TiaBlock(args.limits, args.hand, Path(args.folder, "tables"))
+    hand = design.load(args.hand).data
+    for path in args.enqueue:
+        design.load(path)
+    block = tia_space.Block(args.limits, args.tables, known=args.enqueue)
     study = optimise.search(block, args.trials, args.seed, args.jobs, args.batch, args.storage, args.study,
-                            args.folder, args.sampler, command, enqueue=not args.no_enqueue)
-    trial, refused = optimise.finalists(study, config, args.folder)
+                            args.folder, args.sampler, command, enqueue=bool(args.enqueue))
+    trial, refused = optimise.finalists(study, block, config, args.folder)
     for loser, missed in refused:
         print(f"trial {loser.number} ({loser.value:.1f} um2) misses {', '.join(missed)} at the corners of "
               f"{args.config}")
@@ -264,8 +270,7 @@ def size_cell(args):
         return 1
 
     winner = optimise.winner_point(study, trial, command)
-    hand = design.load(args.hand).data
-    text, _ = optimise.report(config, {"hand": hand, "winner": winner}, args.folder)
+    text, _ = optimise.report(block, config, {"hand": hand, "winner": winner}, args.folder)
     print(text, end="")
     files.write_text(Path(args.folder, f"{study.study_name}_report.txt"), f"written by '{command}'\n\n" + text)
     files.write_text(args.output, json.dumps(winner, indent=2) + "\n")

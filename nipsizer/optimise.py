@@ -23,51 +23,10 @@ WINNER = "designs/tia.json"
 FOLDER = "build/search"
 SEED = 7
 
-# search space; each transistor is searched in a window around the hand-sized point
-LENGTHS_UM = (0.13, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-LENGTH_STEPS = 2
-FINGER_UM = (0.3, 10.0, 0.05)
-FINGER_FACTOR = 2.0
-
-# devices and parts of the loop, whose sizes the compensation study set, move in narrower windows
-LOOP_DEVICES = ("m2", "m3", "m5", "m11")
-LOOP_LENGTH_STEPS = 1
-LOOP_FINGER_FACTOR = 1.25
-RZ_SPAN_UM = 3.0
-CC_SPAN_UM = 1.0
-FINGERS_MAX = 18
-VREF_V = (design.VREF_RANGE[0], design.VREF_RANGE[1], 0.01)
-IBIAS_UA = (2.0, 6.0, 0.25)
-R_WIDTH_UM = (0.5, 2.0, 0.05)
-R_SEGMENTS = (1, 8)
-RZ_LENGTH_UM = (2.0, 20.0, 0.5)
-RZ_SEGMENTS = (1, 4)
-CC_SIDE_UM = (7.0, 16.0, 0.25)
-
-# devices that share one size, as a matched pair, a load, or a mirror and its copy at equal current
-GROUPS = {"m3": ("m3", "m4"), "m5": ("m5", "m6"), "m8": ("m8", "m9")}
-
-# mirror copies, drawn from the unit finger of their reference; only their finger count is searched
-COPIES = {"m1": "m8", "m7": "m10", "m12": "m10", "m13": "m10"}
-
-# leaders of the common-centroid rows, which need an even finger count
-CENTROIDS = ("m3", "m5")
-
-# the rows of the pair, its load and the mirrors carry a track over their channel for every drain and for the
-# tail, 0.5 um each, so their fingers are at least that wide
-TRACKED_FINGER_UM = {"m3": 1.5, "m5": 1.0, "m8": 1.5, "m10": 1.5}
-
-# built values of each option; the others are not in the generator yet
-BUILT_OPTIONS = {"amplifier": ("two_stage",), "bleed": ("on", "off"), "cascode": ("off",)}
-
 # the project's own constraints of DR-3, at every corner
 ZT_ERROR_PCT = 3.0
 SAT_MARGIN_MV = 50.0
 
-# schematic bounds tighter than the limits by the shift that extraction and mismatch gave the hand-sized point
-# in its sign-off run (rin 84.1 to 92.2 Ohm, phase margin 66.3 to 62.5 degrees, zt 2.82 % under mismatch)
-ALLOWANCE = {"rin": 10.0, "phase_margin": 4.0}
-ZT_MISMATCH_PCT = 1.0
 
 WIDTH_PATTERN = re.compile(r"(\d+(?:\.\d+)?) um (?:by|wide)")
 
@@ -91,8 +50,9 @@ class Bound:
 
 
 def bounds(limits, allowances=None):
-    """Binding rows of the limits file as constraints, tightened by the allowances, and the constraints of DR-3."""
-    allowances = ALLOWANCE if allowances is None else allowances
+    """Binding rows of the limits file as constraints, tightened by a block's allowances, and the constraints of
+    DR-3."""
+    allowances = allowances or {}
     found = []
     for row in limits.specs:
         if row.get("stretch") or "samples" in row:
@@ -123,7 +83,7 @@ def bounds(limits, allowances=None):
         raise NipsizerError(f"{limits.source}: no binding row")
     # the constraints of DR-3 share the runs of the binding rows on their benches
     shared = {bound.bench: bound.params for bound in reversed(found)}
-    limit = ZT_ERROR_PCT - ZT_MISMATCH_PCT
+    limit = ZT_ERROR_PCT
     found.append(Bound("zt_error", "ac", "zt_error_pct", -limit, limit, ZT_ERROR_PCT, dict(shared.get("ac", {}))))
     found.append(Bound("sat_margin", "op", "sat_margin_mv", SAT_MARGIN_MV, math.inf, SAT_MARGIN_MV,
                        dict(shared.get("op", {}))))
@@ -141,53 +101,8 @@ def worst(values_by_corner, bound):
 
 # design point of a trial
 
-def _float(trial, name, low, high, step):
-    return round(trial.suggest_float(name, low, high, step=step), 4)
 
 
-def hand_count(hand, name):
-    """Finger count of a hand-sized transistor as the search draws it.
-
-    A copy gets the count of its reference's fingers nearest its own W/L, and a common-centroid count is rounded up
-    to even.
-    """
-    device = hand["transistors"][name]
-    count = device["ng"]
-    reference = hand["transistors"].get(COPIES.get(name))
-    if reference is not None:
-        count = max(1, round(device["w"] / device["l"] / (reference["w"] / reference["ng"] / reference["l"])))
-    return count + count % 2 if name in CENTROIDS else count
-
-
-def window(hand, name):
-    """(length indices, finger widths, finger counts) that a transistor is searched over."""
-    step = FINGER_UM[2]
-    device = hand["transistors"].get(name)
-    if device is None:
-        lengths, fingers, counts = (0, len(LENGTHS_UM) - 1), FINGER_UM, (1, FINGERS_MAX)
-    else:
-        loop = name in LOOP_DEVICES
-        steps, factor = (LOOP_LENGTH_STEPS, LOOP_FINGER_FACTOR) if loop else (LENGTH_STEPS, FINGER_FACTOR)
-        index = LENGTHS_UM.index(device["l"])
-        finger = device["w"] / device["ng"]
-        low = max(FINGER_UM[0], math.floor(finger / factor / step + 1e-9) * step)
-        high = min(FINGER_UM[1], math.ceil(finger * factor / step - 1e-9) * step)
-        count = hand_count(hand, name)
-        counts = (max(1, count - 1), count + 1) if loop else (max(1, count // 2), min(FINGERS_MAX, 2 * count))
-        lengths = (max(0, index - steps), min(len(LENGTHS_UM) - 1, index + steps))
-        fingers = (round(low, 4), round(high, 4), step)
-    if name in CENTROIDS:
-        counts = (max(2, counts[0] - counts[0] % 2), min(FINGERS_MAX - FINGERS_MAX % 2, counts[1] + counts[1] % 2))
-    if name in TRACKED_FINGER_UM:
-        low, high, step = fingers
-        fingers = (max(low, TRACKED_FINGER_UM[name]), max(high, TRACKED_FINGER_UM[name]), step)
-    return lengths, fingers, counts
-
-
-def _around(value, span, limits):
-    """A (low, high, step) range of span either side of value, inside limits and on its grid."""
-    low, high, step = limits
-    return (max(low, round(value - span, 4)), min(high, round(value + span, 4)), step)
 
 
 @dataclass
@@ -198,64 +113,7 @@ class Size:
     step: int = 1
 
 
-def propose(trial, hand, resistance):
-    """A design point dict from the trial's choices; R is held at its nominal value by the segment length."""
-    data = {"cell": hand["cell"], "kit": hand["kit"]}
-    data["options"] = {name: trial.suggest_categorical(name, list(values)) for name, values in BUILT_OPTIONS.items()}
-    data["vref"] = _float(trial, "vref", *VREF_V)
-    data["ibias_ua"] = _float(trial, "ibias_ua", *IBIAS_UA)
 
-    # references before their copies, and one size for each group
-    needed = design.Design.needed_for(data["options"])
-    sizes = {}
-    for name in sorted(needed, key=lambda name: name in COPIES):
-        leader = next((first for first, members in GROUPS.items() if name in members), name)
-        if leader not in sizes:
-            lengths, fingers, counts = window(hand, leader)
-            step = 2 if leader in CENTROIDS else 1
-            reference = sizes.get(COPIES.get(leader))
-            if reference is None:
-                length = LENGTHS_UM[trial.suggest_int(f"{leader}_l", *lengths)]
-                finger = _float(trial, f"{leader}_wf", *fingers)
-            else:
-                length, finger = reference.length, reference.finger
-            sizes[leader] = Size(length, finger, trial.suggest_int(f"{leader}_ng", *counts, step=step), step)
-        sizes[name] = sizes[leader]
-
-    # counts cut to fit the cell; the sampler keeps its own values
-    for row in layout_rows(sizes):
-        cut(row, sizes)
-    data["transistors"] = {}
-    for name in needed:
-        size = sizes[name]
-        data["transistors"][name] = {"type": hand["transistors"][name]["type"], "w": round(size.finger * size.count, 4),
-                                     "l": size.length, "ng": size.count}
-
-    kind = trial.suggest_categorical("r_type", ["rppd", "rhigh"])
-    width = _float(trial, "r_w", *R_WIDTH_UM)
-    segments = trial.suggest_int("r_segments", *R_SEGMENTS)
-    length = segment_length(resistance, kind, width, design.R_NOMINAL_KOHM * 1e3 / segments)
-    data["resistors"] = {"r": {"type": kind, "w": width, "l": length, "segments": segments}}
-    if data["options"]["amplifier"] == "two_stage":
-        lengths, segments = rz_window(hand)
-        data["resistors"]["rz"] = {"type": "rppd", "w": 0.5, "l": _float(trial, "rz_l", *lengths),
-                                   "segments": trial.suggest_int("rz_segments", *segments)}
-    side = _float(trial, "cc_side", *cc_window(hand))
-    data["capacitors"] = {"cc": {"type": "cmim", "w": side, "l": side}}
-    return data
-
-
-def rz_window(hand):
-    """(lengths, segment counts) that Rz is searched over."""
-    rz = hand["resistors"].get("rz")
-    if rz is None:
-        return RZ_LENGTH_UM, RZ_SEGMENTS
-    segments = (max(RZ_SEGMENTS[0], rz["segments"] - 1), min(RZ_SEGMENTS[1], rz["segments"] + 1))
-    return _around(rz["l"], RZ_SPAN_UM, RZ_LENGTH_UM), segments
-
-
-def cc_window(hand):
-    return _around(hand["capacitors"]["cc"]["w"], CC_SPAN_UM, CC_SIDE_UM)
 
 
 def segment_length(resistance, kind, width, target_ohm):
@@ -273,31 +131,6 @@ def segment_length(resistance, kind, width, target_ohm):
             high = middle
     return round((low + high) / 2, 2)
 
-
-def hand_params(hand):
-    """The trial parameters of the hand-sized point, for enqueueing it first."""
-    params = {name: hand["options"][name] for name in BUILT_OPTIONS}
-    params["vref"] = hand["vref"]
-    params["ibias_ua"] = hand["ibias_ua"]
-
-    # the hand-sized point is enqueued snapped to what the layout can draw (see hand_count), and propose may still
-    # cut its rows to fit the cell
-    for name, device in hand["transistors"].items():
-        if any(name in members and name != leader for leader, members in GROUPS.items()):
-            continue
-        params[f"{name}_ng"] = hand_count(hand, name)
-        if COPIES.get(name) in hand["transistors"]:
-            continue
-        if device["l"] not in LENGTHS_UM:
-            raise NipsizerError(f"length {device['l']} um of {name} is not among the search's lengths")
-        params[f"{name}_l"] = LENGTHS_UM.index(device["l"])
-        params[f"{name}_wf"] = round(device["w"] / device["ng"], 4)
-    r = hand["resistors"]["r"]
-    params.update(r_type=r["type"], r_w=r["w"], r_segments=r["segments"])
-    if "rz" in hand["resistors"]:
-        params.update(rz_l=hand["resistors"]["rz"]["l"], rz_segments=hand["resistors"]["rz"]["segments"])
-    params["cc_side"] = hand["capacitors"]["cc"]["w"]
-    return params
 
 
 # evaluation
@@ -491,74 +324,6 @@ def _run(bench_name, params, corner, folder, point, netlists, wanted):
     except (NipsizerError, ValueError, OSError):
         return {}
 
-
-# the TIA as a block of the search
-
-def _finite(value):
-    return value if math.isfinite(value) else None
-
-
-class TiaBlock:
-    """Today's TIA search space as a block of search(): the windows around the hand-sized point."""
-
-    name = "tia"
-
-    def __init__(self, limits_path=LIMITS, hand_path=HAND, tables=Path(FOLDER, "tables")):
-        self.limits_path = Path(limits_path)
-        self.hand = design.load(hand_path).data
-        self.limits = spec.load(limits_path)
-        self.bounds = bounds(self.limits)
-        self.tables = Path(tables)
-        self.resistance = None
-
-    def __getstate__(self):
-        # workers only evaluate, so the resistor table stays in the main process
-        return {**self.__dict__, "resistance": None}
-
-    def description(self):
-        transistors = self.hand["transistors"]
-        found = {
-            "options": BUILT_OPTIONS,
-            "lengths_um": LENGTHS_UM,
-            "transistors": {name: {"type": device["type"], "window": window(self.hand, name)}
-                            for name, device in sorted(transistors.items())},
-            "groups": GROUPS,
-            "copies": COPIES,
-            "centroids": CENTROIDS,
-            "rows": [[list(row.devices), row.dummies, row.ring, row.separate] for row in ROWS],
-            "shared_rows": SHARED_ROWS,
-            "row_um": {"finger_extra": FINGER_EXTRA_UM, "ring": RING_UM, "row_extra": ROW_EXTRA_UM,
-                       "device_gap": DEVICE_GAP_UM, "room": WIDTH_ROOM_UM},
-            "vref_v": VREF_V,
-            "ibias_ua": IBIAS_UA,
-            "r": {"nominal_kohm": design.R_NOMINAL_KOHM, "width_um": R_WIDTH_UM, "segments": R_SEGMENTS},
-            "rz": rz_window(self.hand),
-            "cc_side_um": cc_window(self.hand),
-            "bounds": [{"name": bound.name, "bench": bound.bench, "figure": bound.figure, "low": _finite(bound.low),
-                        "high": _finite(bound.high), "scale": bound.scale, "params": bound.params}
-                       for bound in self.bounds],
-            "allowances": {**ALLOWANCE, "zt_mismatch_pct": ZT_MISMATCH_PCT, "width": kit.NWELL_SPACE_UM},
-        }
-        return json.loads(json.dumps(found))
-
-    def prepare(self):
-        gmid.build(self.limits_path, ["tt"], self.tables, jobs=1, runs=self.tables / "run", parts=("res",))
-        self.resistance = gmid.ResistorTable.load(self.tables, "tt")
-
-    def propose(self, trial):
-        return propose(trial, self.hand, self.resistance)
-
-    def screen(self, data):
-        return None
-
-    def evaluate(self, data, folder):
-        return evaluate(data, self.limits, folder)
-
-    def constraint_names(self):
-        return [bound.name for bound in self.bounds]
-
-    def known_points(self):
-        return [hand_params(self.hand)]
 
 
 # study
@@ -847,15 +612,16 @@ def best(study):
     return min(feasible_trials(study), key=lambda trial: (trial.value, trial.number), default=None)
 
 
-def finalists(study, config, folder, count=FINALISTS):
-    """The least-area feasible trial that also meets every bound at the corners of the configuration.
+def finalists(study, block, config, folder, count=FINALISTS):
+    """The least-area feasible trial that also meets every bound of the block at the corners of the configuration.
 
     Returns the trial, or None, and the trials turned down with the bounds they missed.
     """
     feasible = sorted(feasible_trials(study), key=lambda trial: (trial.value, trial.number))
     refused = []
     for trial in feasible[:count]:
-        result = evaluate(trial.user_attrs["design"], config, Path(folder, "finalists", f"trial_{trial.number:05d}"))
+        result = block.evaluate(trial.user_attrs["design"], Path(folder, "finalists", f"trial_{trial.number:05d}"),
+                                limits=config)
         if result.feasible:
             return trial, refused
         refused.append((trial, [name for name, value in result.violations.items() if value > 0]))
@@ -892,14 +658,15 @@ def winner_point(study, trial, command):
     return data
 
 
-def report(limits, points, folder):
-    """Area and, for every constraint, the worst corner and figure of each named point, fully evaluated."""
-    results = {name: evaluate(data, limits, Path(folder, "report", name), stop_early=False)
+def report(block, config, points, folder):
+    """Area and, for every constraint of the block, the worst corner and figure of each named point, fully
+    evaluated at the corners of the configuration."""
+    results = {name: block.evaluate(data, Path(folder, "report", name), stop_early=False, limits=config)
                for name, data in points.items()}
     names = list(points)
     lines = [f"{'':<24}" + "".join(f"{name:>30}" for name in names)]
     lines.append(f"{'area (um2)':<24}" + "".join(f"{results[name].area:>30.1f}" for name in names))
-    for bound in bounds(limits):
+    for bound in block.bounds():
         cells = []
         for name in names:
             corner, value, violation = worst(results[name].figures.get(bound.name, {}), bound)

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import ROOT
 from nipsizer import optimise
+from nipsizer.generators import tia_space
 from test_cli_errors import nipsizer, refused, snapshot
 
 POINT = ROOT / "designs/tia_hand.json"
@@ -15,7 +16,7 @@ LIMITS = ROOT / "signoff/tia.limits.toml"
 ROWS = ROOT / "signoff/parts/tia_mismatch.toml"
 
 # the search space of the default limits file and hand-sized point, and the journal of its study
-BLOCK = optimise.TiaBlock(LIMITS, POINT)
+BLOCK = tia_space.Block(LIMITS)
 DIGEST = optimise.space_digest(BLOCK)
 STUDY = optimise.default_study(BLOCK)
 JOURNAL = f"{STUDY}.journal"

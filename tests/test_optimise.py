@@ -10,13 +10,15 @@ import time
 import pytest
 
 from conftest import ROOT, needs_ngspice
+from nipsizer.generators import tia_space
 from nipsizer import NipsizerError, bench, design, gmid, layout, optimise, spec
 
 needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not on PATH")
 
 LIMITS = spec.load(ROOT / "signoff/tia.limits.toml")
 HAND = json.loads((ROOT / "designs/tia_hand.json").read_text())
-BOUNDS = {bound.name: bound for bound in optimise.bounds(LIMITS)}
+BLOCK = tia_space.Block(ROOT / "signoff/tia.limits.toml", ROOT / "build/tables")
+BOUNDS = {bound.name: bound for bound in BLOCK.bounds()}
 
 
 def snapped():
@@ -38,8 +40,8 @@ def test_binding_rows_become_bounds():
     assert sorted(BOUNDS) == sorted([
         "rin", "zt_flatness", "phase_margin@rsrc=1k", "phase_margin@rsrc=100k", "phase_margin@rsrc=10meg",
         "supply_current", "width", "startup", "zt_error", "sat_margin"])
-    assert BOUNDS["rin"].high == LIMITS.bound("rin", "max") - optimise.ALLOWANCE["rin"]
-    assert BOUNDS["phase_margin@rsrc=10meg"].low == LIMITS.bound("phase_margin", "min") + optimise.ALLOWANCE["phase_margin"]
+    assert BOUNDS["rin"].high == LIMITS.bound("rin", "max") - tia_space.ALLOWANCE["rin"]
+    assert BOUNDS["phase_margin@rsrc=10meg"].low == LIMITS.bound("phase_margin", "min") + tia_space.ALLOWANCE["phase_margin"]
     assert BOUNDS["phase_margin@rsrc=10meg"].params == {"rsrc": "10meg", "cin": "0.2p"}
     assert BOUNDS["supply_current"].high == LIMITS.bound("supply_current", "max")
     assert BOUNDS["width"].high == pytest.approx(LIMITS.bound("width", "max") - 0.62)
@@ -56,7 +58,8 @@ def test_just_past_each_bound(name):
 
 
 def test_dr3_bounds():
-    assert (BOUNDS["zt_error"].low, BOUNDS["zt_error"].high) == (-2.0, 2.0)
+    # zt_error judges the nominal error with three standard deviations of R's mismatch (tests/test_tia_space.py)
+    assert (BOUNDS["zt_error"].low, BOUNDS["zt_error"].high) == (-math.inf, 3.0)
     assert BOUNDS["sat_margin"].low == optimise.SAT_MARGIN_MV == 50.0
 
 
@@ -98,8 +101,9 @@ def test_worst_corner_of_a_lower_bound(values, corner):
 
 def test_worst_corner_of_a_window():
     # -1.9 % lies 0.1 from its edge, 1.5 % lies 0.5 from the other
-    assert optimise.worst({"tt": 1.5, "ff_cold": -1.9}, BOUNDS["zt_error"])[0] == "ff_cold"
-    assert optimise.worst({"ff_cold": -1.9, "tt": 1.5}, BOUNDS["zt_error"])[0] == "ff_cold"
+    window = optimise.Bound("zt_window", "ac", "zt_error_pct", -2.0, 2.0, 3.0)
+    assert optimise.worst({"tt": 1.5, "ff_cold": -1.9}, window)[0] == "ff_cold"
+    assert optimise.worst({"ff_cold": -1.9, "tt": 1.5}, window)[0] == "ff_cold"
 
 
 def test_missing_corner_is_the_worst():
@@ -123,72 +127,9 @@ def test_area_of_the_hand_point():
     assert point.area_um2() == pytest.approx(546.76)
 
 
-# design points of the search
-
-class Fixed:
-    """A trial that answers every suggestion from a table, as an enqueued trial does."""
-
-    def __init__(self, params):
-        self.params = params
-
-    def suggest_categorical(self, name, choices):
-        assert self.params[name] in choices, name
-        return self.params[name]
-
-    def suggest_float(self, name, low, high, step=None):
-        assert low <= self.params[name] <= high, name
-        return self.params[name]
-
-    def suggest_int(self, name, low, high, step=1):
-        assert low <= self.params[name] <= high and (self.params[name] - low) % step == 0, name
-        return self.params[name]
-
-
-class Edge(Fixed):
-    """A trial that answers from a table where it can and with one end of every range elsewhere."""
-
-    def __init__(self, params, high):
-        super().__init__(params)
-        self.high = high
-
-    def suggest_categorical(self, name, choices):
-        if name in self.params:
-            return super().suggest_categorical(name, choices)
-        return choices[-1] if self.high else choices[0]
-
-    def suggest_float(self, name, low, high, step=None):
-        if name in self.params:
-            return super().suggest_float(name, low, high, step)
-        return high if self.high else low
-
-    def suggest_int(self, name, low, high, step=1):
-        if name in self.params:
-            return super().suggest_int(name, low, high, step)
-        return high - (high - low) % step if self.high else low
-
-
 @pytest.fixture(scope="module")
 def resistance():
     return gmid.ResistorTable.load(ROOT / "tests/cases/tables", "tt")
-
-
-def test_enqueued_hand_point_comes_back_snapped(resistance):
-    # copies in fingers of their reference at the nearest W/L: m1 16.4 / 4 against 2.75 / 4 gives 6 m8 fingers,
-    # m7 2, m12 4 and m13 9.8 / 4 against 9.9 / 3 gives 3 m10 fingers at L = 3 um; m5 and m6 go from 3 to 4 fingers.
-    # The row of m8, m1 and m9 at L = 4 um inside its ring holds (18.94 - 2.4) // 4.7 = 3 fingers, so m1 is cut
-    # from 6 to 1 (2.75 um).
-    # The row of m10, m7 and m13 at L = 3 um holds 18.94 // 3.7 = 5 fingers, so m13 is cut from 3 to 2 (19.8 um).
-    params = optimise.hand_params(HAND)
-    assert (params["m1_ng"], params["m7_ng"], params["m12_ng"], params["m13_ng"]) == (6, 2, 4, 3)
-    assert params["m3_ng"] == 2 and params["m5_ng"] == 4
-    assert not any(f"{name}_{part}" in params for name in ("m1", "m7", "m12", "m13") for part in ("l", "wf"))
-    data = optimise.propose(Fixed(params), HAND, resistance)
-    expected = snapped()
-    got_r, want_r = data["resistors"]["r"].pop("l"), expected["resistors"]["r"].pop("l")
-    assert data == expected
-
-    # the segment length comes from the table, so it lands near the hand point's 15.48 um
-    assert got_r == pytest.approx(want_r, rel=0.02)
 
 
 def test_segment_length_gives_its_share(resistance):
@@ -253,88 +194,12 @@ def test_width_estimate_of_the_cascode_row():
     assert optimise.estimated_width(design.Design(point)) == pytest.approx(18.94)
 
 
-def test_windows_hold_the_hand_point():
-    params = optimise.hand_params(HAND)
-    for name, device in HAND["transistors"].items():
-        (first, last), (low, high, step), (fewest, most) = optimise.window(HAND, name)
-        if f"{name}_ng" in params:
-            assert fewest <= params[f"{name}_ng"] <= most, name
-        if f"{name}_l" in params:
-            assert first <= params[f"{name}_l"] <= last, name
-            finger = params[f"{name}_wf"]
-            assert low <= finger <= high and abs((finger - low) / step - round((finger - low) / step)) < 1e-6
-
-
-@pytest.mark.parametrize("name", ["m3", "m5"])
-def test_centroid_counts_are_even(name):
-    hand = copy.deepcopy(HAND)
-    for count in range(1, 10):
-        hand["transistors"][name].update(w=1.0 * count, ng=count)
-        fewest, most = optimise.window(hand, name)[2]
-        assert fewest % 2 == 0 and most % 2 == 0 and fewest <= optimise.hand_count(hand, name) <= most
-        assert optimise.hand_count(hand, name) == count + count % 2
-
-
-def mirror_groups_are_matched(data):
-    devices = data["transistors"]
-    for reference, copies in (("m8", ("m1", "m9")), ("m10", ("m7", "m12", "m13")), ("m3", ("m4",)), ("m5", ("m6",))):
-        for name in copies:
-            if name in devices:
-                assert devices[name]["l"] == devices[reference]["l"], name
-                assert devices[name]["w"] / devices[name]["ng"] == pytest.approx(
-                    devices[reference]["w"] / devices[reference]["ng"]), name
-    for name in ("m3", "m4", "m5", "m6"):
-        assert devices[name]["ng"] % 2 == 0, name
-    assert devices["m3"]["ng"] == devices["m4"]["ng"] and devices["m5"]["ng"] == devices["m6"]["ng"]
-
-
-RESISTOR = {name: value for name, value in optimise.hand_params(HAND).items() if name.startswith("r_")}
-
-
-def drawn(data, folder):
-    """The layout script's verdict on a point: drawn, refused for its width only, or refused otherwise."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "point.json").write_text(json.dumps(data))
-    done = layout.draw(folder / "point.json", folder / "cell.gds")
-    if done.returncode == 0:
-        return "drawn"
-    return "too wide" if "wide, more than" in done.stdout else done.stdout
-
-
-@needs_klayout
-@pytest.mark.parametrize("trial", [Fixed(optimise.hand_params(HAND)), Edge(RESISTOR, high=False),
-                                   Edge(RESISTOR, high=True)], ids=["hand", "low", "high"])
-def test_proposed_points_can_be_drawn(resistance, trial, tmp_path):
-    data = optimise.propose(trial, HAND, resistance)
-    design.Design(data)
-    mirror_groups_are_matched(data)
-    verdict = drawn(data, tmp_path)
-    estimate = optimise.estimated_width(design.Design(data))
-    assert verdict == "drawn" or (verdict == "too wide" and estimate > 20.0 - optimise.ESTIMATE_SLACK_UM), verdict
-
-
-@needs_klayout
-def test_sampled_points_can_be_drawn(resistance, tmp_path):
-    import optuna
-
-    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=11))
-    for _ in range(5):
-        study.enqueue_trial(RESISTOR)
-    verdicts = []
-    for index in range(5):
-        data = optimise.propose(study.ask(), HAND, resistance)
-        design.Design(data)
-        mirror_groups_are_matched(data)
-        verdicts.append(drawn(data, tmp_path / str(index)))
-    assert all(verdict in ("drawn", "too wide") for verdict in verdicts), verdicts
-
-
 def sizes(row, counts, length, steps=None):
     """Sizes of a row's devices, with group members sharing one Size as propose gives them."""
     found = {}
     for name, count in counts.items():
         found[name] = optimise.Size(length, 1.0, count, (steps or {}).get(name, 1))
-    for leader, members in optimise.GROUPS.items():
+    for leader, members in tia_space.GROUPS.items():
         for name in members:
             if leader in found and name in row.devices:
                 found[name] = found[leader]
@@ -450,12 +315,16 @@ def test_bleed_in_triode_is_rejected(tmp_path, monkeypatch):
 
 @needs_ngspice
 def test_twenty_trials_on_one_worker(tmp_path):
-    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND, tmp_path / "search/tables")
+    block = tia_space.Block(ROOT / "signoff/tia.limits.toml", ROOT / "build/tables", known=[ROOT / "designs/tia.json"])
     study = optimise.search(block, 20, 3, 1, 6, folder=tmp_path / "search")
     assert len(study.trials) == 20
     assert (tmp_path / f"search/{optimise.default_study(block)}.journal").is_file()
+
+    # the signed-off point, tried first, is feasible under the search's bounds
     first = study.trials[0]
-    assert first.params == optimise.hand_params(HAND)
+    assert first.params == block.known_points()[0]
+    assert first.user_attrs["feasible"] and first.user_attrs["design"]["transistors"] == \
+        json.loads((ROOT / "designs/tia.json").read_text())["transistors"]
     for trial in study.trials:
         assert trial.constraints, trial.number
     winner = optimise.best(study)
@@ -476,30 +345,27 @@ def test_search_refuses_no_workers_or_an_empty_batch(tmp_path, jobs, batch):
 
 
 def test_tia_block_digest_follows_its_space(monkeypatch):
-    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND)
-    digest = optimise.space_digest(block)
-    assert optimise.default_study(block) == f"tia-{digest}" and len(digest) == 12
-    json.dumps(block.description(), allow_nan=False)
+    digest = optimise.space_digest(BLOCK)
+    assert optimise.default_study(BLOCK) == f"tia-{digest}" and len(digest) == 12
+    json.dumps(BLOCK.description(), allow_nan=False)
 
-    # the hand point's notes leave the windows as they are, its lengths do not
-    renamed = copy.deepcopy(block)
-    renamed.hand["notes"] = "another note"
-    assert optimise.space_digest(renamed) == digest
-    moved = copy.deepcopy(block)
-    moved.hand["transistors"]["m2"]["l"] = 0.5
-    assert optimise.space_digest(moved) != digest
-
-    monkeypatch.setitem(optimise.ALLOWANCE, "rin", 12.0)
-    assert optimise.space_digest(block) != digest
+    # the tables and the known points leave the space as it is, its ranges and allowances do not
+    other = tia_space.Block(ROOT / "signoff/tia.limits.toml", ROOT / "tests/cases/tables", known=["a.json"])
+    assert optimise.space_digest(other) == digest
+    monkeypatch.setattr(tia_space, "GM_ID", (4.0, 27.0))
+    assert optimise.space_digest(BLOCK) != digest
+    monkeypatch.undo()
+    monkeypatch.setitem(tia_space.ALLOWANCE, "rin", 12.0)
+    assert optimise.space_digest(BLOCK) != digest
 
 
-def test_tia_block_leaves_its_table_behind_when_pickled(resistance):
+def test_tia_block_leaves_its_tables_behind_when_pickled():
     import pickle
 
-    block = optimise.TiaBlock(ROOT / optimise.LIMITS, ROOT / optimise.HAND)
-    block.resistance = resistance
+    block = tia_space.Block(ROOT / "signoff/tia.limits.toml", ROOT / "build/tables")
+    block._loaded = {"space": "tables"}
     copied = pickle.loads(pickle.dumps(block))
-    assert copied.resistance is None and block.resistance is resistance
+    assert copied._loaded is None and block._loaded == {"space": "tables"}
     assert optimise.space_digest(copied) == optimise.space_digest(block)
 
 
@@ -593,31 +459,10 @@ def test_finalist_that_misses_a_crossing_is_passed_over(tmp_path, monkeypatch, o
         return optimise.Result(300.0, {}, {"rin": -0.1, "phase_margin@rsrc=10meg": 0.2 if missed else -0.1}, True)
 
     monkeypatch.setattr(optimise, "evaluate", evaluate)
-    trial, refused = optimise.finalists(study, spec.load(ROOT / optimise.CONFIG), tmp_path)
+    trial, refused = optimise.finalists(study, BLOCK, spec.load(ROOT / optimise.CONFIG), tmp_path)
     assert trial.value == 310.0
     assert [(loser.value, missed) for loser, missed in refused] == [(300.0, ["phase_margin@rsrc=10meg"])]
 
-
-def test_loop_devices_move_in_narrower_windows():
-    # m2: 0.3 um (index 4) one step either way, 5 um fingers within 1.25 either way, 4 fingers plus or minus one
-    assert optimise.window(HAND, "m2") == ((3, 5), (4.0, 6.25, 0.05), (3, 5))
-    # m13, a copy of m10: half to twice the three m10 fingers nearest its W/L; its length and finger are m10's
-    assert optimise.window(HAND, "m13")[2] == (1, 6)
-    # m3, a loop device and the pair's leader: two fingers plus or minus one, widened to even counts
-    assert optimise.window(HAND, "m3")[2] == (2, 4)
-
-
-@pytest.mark.parametrize("name, floor", [("m3", 1.5), ("m5", 1.0), ("m8", 1.5), ("m10", 1.5)])
-def test_tracked_rows_keep_fingers_wide_enough(name, floor):
-    # a hand finger of 0.6 um gives a window from 0.3 um, which the row's tracks raise to the floor
-    hand = copy.deepcopy(HAND)
-    device = hand["transistors"][name]
-    device["w"] = round(0.6 * device["ng"], 4)
-    _, (low, high, _), _ = optimise.window(hand, name)
-    assert low == floor and high >= floor
-
-
-# the search driver on a stand-in block
 
 class Bowl:
     """A stand-in block without ngspice: the area is a bowl whose least point lies outside the feasible region.

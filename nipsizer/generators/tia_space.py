@@ -324,8 +324,12 @@ class Block:
         return [bound.name for bound in self.bounds()]
 
     def description(self):
-        bounds = [{"name": bound.name, "bench": bound.bench, "figure": bound.figure, "low": bound.low,
-                   "high": bound.high, "params": bound.params} for bound in self.bounds()]
+        def finite(value):
+            return value if math.isfinite(value) else None
+
+        bounds = [{"name": bound.name, "bench": bound.bench, "figure": bound.figure, "low": finite(bound.low),
+                   "high": finite(bound.high), "scale": bound.scale, "params": bound.params}
+                  for bound in self.bounds()]
         return {"block": NAME, "groups": GROUPS, "copies": COPIES, "centroids": CENTROIDS,
                 "tracked_finger_um": TRACKED_FINGER_UM, "options": OPTIONS, "allowance": ALLOWANCE,
                 "lengths_um": LENGTHS_UM, "gm_id": GM_ID, "counts": COUNTS, "vref_v": VREF_V, "ibias_ua": IBIAS_UA,
@@ -378,9 +382,16 @@ class Block:
                 beyond[bound.name] = (corner, value)
         return violations, beyond
 
-    def evaluate(self, data, folder, stop_early=True):
-        return optimise.evaluate(data, spec.load(self.limits_path), folder, stop_early=stop_early,
-                                 constraints=self.bounds(), adjust={"zt_error": zt_with_mismatch})
+    def prepare(self):
+        """Loads the tables before the study opens, so that a missing table refuses the run."""
+        self.loaded()
+
+    def evaluate(self, data, folder, stop_early=True, limits=None):
+        """The point simulated at the corners of the limits file, or of the configuration given as limits."""
+        limits = spec.load(self.limits_path if limits is None else limits) if not isinstance(limits, spec.Limits) \
+            else limits
+        return optimise.evaluate(data, limits, folder, stop_early=stop_early, constraints=self.bounds(),
+                                 adjust={"zt_error": zt_with_mismatch})
 
 
 # one length range for each group whatever the options, so that the sampler sees one distribution

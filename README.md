@@ -72,7 +72,7 @@ The cell netlist has two writers. The plain writer in `nipsizer/netlist.py` writ
 | `nipsizer antenna GDS [GDS ...] [--deck FILE] [--folder FOLDER]` | runs the kit's antenna deck on each layout (see below), prints one line per violated rule and one pass line per clean layout, and exits with 1 on any violation |
 | `nipsizer vgs-check [--design DESIGN]` | runs benches/vgs.sp at tt on the schematic and on the extracted netlist through `signoff sim`, prints both, and fails when a transistor differs by more than 10 mV |
 | `nipsizer tables [--limits FILE] [--corners A,B] [--l L1,L2] [--wf W1,W2] [--vsb V1,V2] [--vgs-step V] [--vds-step V] [--jobs N] [-o FOLDER]` | sweeps sg13_lv_nmos, sg13_lv_pmos, rppd and rhigh at the corners of the limits file and writes one table per corner and device |
-| `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--batch B] [--no-enqueue] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
+| `nipsizer size tia [--trials N] [--seed S] [--jobs J] [--batch B] [--enqueue DESIGN ...] [--tables FOLDER] [--storage URL] [--study NAME] [--sampler tpe\|random] [-o FILE]` | searches the least-area sizing (see below), writes the winner and prints its figures beside the hand-sized point's |
 | `nipsizer hand DESIGN [--tables FOLDER] [--corner NAME ...] [-o FILE]` | predicts the design point from the gm/ID tables with the thesis equations at each corner given (tt by default), prints each figure beside ngspice and the bound of DR-1 at every corner, and exits with 1 when a figure lies outside its band (see below) |
 | `nipsizer lookup DEVICE QUANTITY --corner NAME --l L --wf W --vds V [--vsb V] (--gm-id G \| --id-w I \| --vgs V) [--tables FOLDER]` | prints one quantity of a transistor from the tables, at a source-bulk reverse bias of 0 V unless `--vsb` is given |
 | `nipsizer sim BENCH --corner NAME [--design DESIGN] [--param NAME=VALUE]` | runs `benches/BENCH.sp` at one corner of the limits file on the schematic netlist of the design point, and prints the figures that the specification reads from that bench |
@@ -128,21 +128,23 @@ From the bias the model gives the gain of the pair (thesis equation 2.2) and of 
 
 ## Least-area search
 
-`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area. Each transistor is searched in a window around the hand-sized point (two steps of length either way, half to twice its finger width and finger count), and the loop devices M2, M3, M5 and M11, Cc and Rz, which the compensation study set, in narrower ones. The layout draws every mirror from one unit finger, so a copy (M1 of M8, and M7, M12 and M13 of M10) takes the length and finger width of its reference and only its finger count is searched. The pair M3 and M4 and the load M5 and M6 are common-centroid rows and take even finger counts only. When a row would be wider than the cell, its largest finger count is cut first, a copy's before its reference's, until the row fits. R is held at 32 kOhm nominal at tt by its segment length, with its type, segment width and segment count searched. The hand-sized point is enqueued as the first trial, snapped to what the layout can draw. Each copy gets the count of reference fingers nearest its own W/L, an odd count of the pair or the load is rounded up to even, and the rows are then cut to fit like those of any trial. The objective leaves out the MIM capacitor, as the plan does.
+`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area, in the terms a designer sizes by. Its space is described beside the generator in `nipsizer/generators/tia_space.py`. ibias and the finger counts of the mirror copies set every branch current: M1 carries ibias times its count of M8's fingers, M7, M12 and M13 carry it times their counts of M10's fingers, the pair and its load take half of M7's current, M11 takes M12's and M2 takes M1's. Each device group (M8 and M9, M16, M15, M10, the pair M3 and M4, the load M5 and M6, M11 and M2) is searched by its length, its gm/ID (4 to 28 1/V) and its finger count. Its finger width then follows from the gm/ID tables at tt, at the group's current and a drain-source voltage of 0.3 V, snapped to the 10 nm grid and kept wide enough for the tracks that its row carries over the channel. A copy takes its reference's unit finger, so only its count is searched, and the pair and the load take even counts. The ranges are global over the table grid: each group's lengths run up to the longest at which its row still fits the cell with the fewest fingers. When a row would be wider than the cell, its largest finger count is cut first, a copy's before its reference's, before any width is worked out, so that the currents follow the cut counts. R is held at 32 kOhm nominal at tt by its segment length, and its type, segment width and segment count are searched, the count between the fewest and the most whose segments lie between 2 um and 17 um. The objective leaves out the MIM capacitor, as the plan does.
 
-A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the constraints of design review DR-3 (Zt at 1 kHz within 3 % of R at that corner, and VDS - VDsat of at least 50 mV on every transistor). Bounds that extraction and mismatch move are tightened by what they moved on the hand-sized point: rin to 90 Ohm, the phase margin to 64 degrees and Zt to 2 % of R. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
+Every proposal is first predicted by the hand model at the five corners (see above). A proposal whose predicted rin at 1 MHz, phase margin, supply current or saturation margin misses its bound even at the far edge of the model's band (1.15, 1.29, 1.01 and 1.03, the widest ratios that studies/hand_prediction measured) counts as missed by its predicted figures without a simulation. A proposal that the model refuses is simulated. studies/search_screen simulated 20 screened random proposals in full, and each of them missed a bound that the screen had refused.
+
+A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the project's own constraints at every corner: VDS - VDsat of at least 50 mV on every transistor (DR-3), and the transimpedance at 1 kHz within 3 % of R once three standard deviations of R's mismatch are added to its nominal error. That standard deviation follows the area law, with the coefficient of each resistor type fitted by studies/resistor_mismatch (`nipsizer/mismatch.py`). Bounds that extraction moves are tightened by what they moved on the hand-sized point: rin to 90 Ohm and the phase margin to 64 degrees. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
 
 The study is kept in `build/search/STUDY.journal`. Its default name is `tia-` followed by the digest of the search space, the first 12 hex digits of the sha256 of the space's description (windows, groups, options, rows, bounds and allowances), and the digest is stored in the study. A run on an unchanged space adds its trials to the study, and a changed space starts a study of its own. `--study NAME` gives another name, and a study whose stored digest differs from the search's, or which stores none, is refused with one line before anything is written, because its trials were drawn from parameters that meant other things. `--storage` takes an RDB URL instead of the journal, such as `postgresql://HOST/DB`.
 
-Trials are proposed in batches of `--batch` (6 by default). The main process asks for the trials of a batch one after another, so that TPE's constant liar sees the earlier ones as running, and hands their design points to `--jobs` worker processes. Every ngspice run has one thread and a folder of its own under `build/search/trials/`. The trials of a batch are told to the sampler in their order once all of them are back, so a run with the same seed, batch size and trial count gives the same trials on any number of workers. Another batch size gives other trials, and workers beyond the batch size stay idle. The hand-sized point is enqueued only into a study without trials, and not at all with `--no-enqueue`. Every run appends its seed, sampler, command, commit, trial count, batch size, worker count and first trial number to the study's list of runs, and each trial names its run. A later run on a study offsets the sampler's seed by the number of trials already there, so that it does not draw the random start-up points of the first run again.
+Trials are proposed in batches of `--batch` (6 by default). The main process asks for the trials of a batch one after another, so that TPE's constant liar sees the earlier ones as running, and hands their design points to `--jobs` worker processes. Every ngspice run has one thread and a folder of its own under `build/search/trials/`. The trials of a batch are told to the sampler in their order once all of them are back, so a run with the same seed, batch size and trial count gives the same trials on any number of workers. Another batch size gives other trials, and workers beyond the batch size stay idle. The design points given with `--enqueue` are mapped into the space and tried first, and only in a study without trials. `make size` enqueues designs/tia.json and designs/tia_hand.json. The hand-sized point cannot be drawn as it stands, so it is tried as the nearest point that the space holds. Every run appends its seed, sampler, command, commit, trial count, batch size, worker count and first trial number to the study's list of runs, and each trial names its run. A later run on a study offsets the sampler's seed by the number of trials already there, so that it does not draw the random start-up points of the first run again.
 
 After the trials, the feasible points are run in order of area at every corner of `signoff/tia.toml`, the six crossings included, and the first that meets every bound there is the winner. `--trials 0` picks it from a stored study of the same search space without new trials and writes nothing to the study. It refuses a missing journal, a study that the journal or database does not hold, a study of another space and a study without trials. The winner is written with the run that made it (its seed, command and commit) and the picking command in its `made_by` field, and is signed off like any design point. The figures of the winner and the hand-sized point are also written to `build/search/STUDY_report.txt`.
 
-The driver in `nipsizer/optimise.py` takes any block that proposes, screens and evaluates design points, with the interface given in the docstring of `search`. The TIA's space is `TiaBlock`, which screens nothing.
+The driver in `nipsizer/optimise.py` takes any block that proposes, screens and evaluates design points, with the interface given in the docstring of `search`. The TIA's block is `Block` in `nipsizer/generators/tia_space.py`.
 
 A search that is killed can leave the last line of the journal cut short. Such a journal, or one that holds anything but optuna's records, is refused and left as it is, because optuna would append its next record to the cut line and could not read the journal again. A killed search can also leave `build/search/STUDY.journal.lock` behind. The next run that adds trials removes the lock once it is 30 s old, the grace period that optuna itself waits before it breaks a lock, and prints one line on stderr when it does. A younger lock is waited for, because a live run holds it only while it appends.
 
-`benchmarks/search_speedup.py` times 40 trials on one, two and four workers and counts the trials to the first feasible point for TPE and for random sampling.
+`benchmarks/search_speedup.py` times 40 trials on one, two and four workers. `benchmarks/search_efficiency.py` counts the trials to the first feasible point, as trials and as trials that ran ngspice, for TPE and random sampling in this space and for the search of commit e22cf97, with nothing enqueued (studies/search).
 
 ## Continuous integration
 
