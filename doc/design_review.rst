@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15) and the rows of the review of the sizing redesign that have been built (DR-17 and DR-19), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7), and those of a review of the hand model, the gm/ID tables, the Hdl21 generator and the least-area search by a reviewer who had no part in them (RD-1 to RD-12), and those of a review of the matched layout, its guard-ring rule, its faults and the search after it by a reviewer who had no part in them (RL-1 to RL-11). RL-12, the antenna check of the layout, was added after that review and is not one of its findings. The RT rows (RT-1 to RT-4) are the findings of a review of the row tile, the tiling width and the antenna check by a reviewer who had no part in them. Each RL and RT row says whether its case was shown by a run or reasoned. Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
+The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15) and the rows of the review of the sizing redesign (DR-16 to DR-20), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7), and those of a review of the hand model, the gm/ID tables, the Hdl21 generator and the least-area search by a reviewer who had no part in them (RD-1 to RD-12), and those of a review of the matched layout, its guard-ring rule, its faults and the search after it by a reviewer who had no part in them (RL-1 to RL-11). RL-12, the antenna check of the layout, was added after that review and is not one of its findings. The RT rows (RT-1 to RT-4) are the findings of a review of the row tile, the tiling width and the antenna check by a reviewer who had no part in them. Each RL and RT row says whether its case was shown by a run or reasoned. Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -87,16 +87,31 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - high
      - Two-stage amplifier, a bleed of about 12 uA beside about 13 uA in R, so about 25 uA in M2, and vref at 0.3 V. The cascode option was tried and left off (studies/cascodes and doc/tia.rst).
      - rin and phase_margin rows in signoff run.
+   * - DR-16
+     - An enqueued signed-off point makes the search's acceptance empty, because it already meets every bound of the search and every seed would succeed at trial 1, random sampling too.
+     - high
+     - The efficiency benchmark enqueues nothing and counts the trials to the first feasible point, as trials and as trials that ran ngspice. Only ``make size`` enqueues designs/tia.json and designs/tia_hand.json (``--enqueue``).
+     - benchmarks/search_efficiency.py and its results in studies/search; tests/test_optimise.py::test_known_points_can_be_left_out.
    * - DR-17
      - A VSB axis to 0.6 V misses the PMOS pair, whose bulk is on vdd, so that its VSB is vdd less the tail voltage (0.620 V at ff_hot on the signed-off point).
      - high
      - The tables are swept at VSB of 0, 0.2, 0.4, 0.6 and 0.8 V. The five corners take 350.4 MB, against 189.4 MB without the axis, and the committed tt fixture 0.28 MB.
      - tests/test_hand_prediction.py::test_source_bulk_voltages_lie_inside_the_grid (every device of both points at the five corners) and test_each_source_bulk_voltage_follows_its_own_bias (the pair's VSB highest at ff_hot, between 0.55 V and 0.7 V).
+   * - DR-18
+     - The search could not see R's mismatch, so least-area points with a narrow R fail zt_match or pass it by luck.
+     - high
+     - The search bounds the nominal Zt error plus three standard deviations of R's mismatch by the 3 % of zt_match. The standard deviation follows the area law with a coefficient per resistor type fitted from 200 seeds a geometry (rppd 1.72 % um, rhigh 5.14 % um, studies/resistor_mismatch, ``make study-resistor_mismatch``). The finalists' own mismatch runs on other seeds than the sign-off run's are not built yet (nipsizer:search_finalists).
+     - tests/test_resistor_mismatch.py (the coefficient against the study and against a 40-seed ngspice run of the signed-off R), tests/test_tia_space.py::test_zt_with_mismatch_just_past_the_row.
    * - DR-19
      - The hand model cost more than the op bench it would save (3.13 s for five corners against 1.14 s), took 1,680 of 1,969 lookups a corner in nested fixed loops, and gave rin only at 1 kHz and no phase margin.
      - medium
      - The node voltages settle together to 10 uV, each a lookup a step, and each device's curves are interpolated once to its length and finger width. The model gives rin at 1 kHz and 1 MHz, the phase margin at the three sources of the row and the least saturation margin. A point takes 58 ms at the five corners on one core with no curves kept from an earlier point (benchmarks/hand_time.py).
      - tests/test_hand_prediction.py (rin_1m, pm_1k, pm_100k, pm_10meg and sat_margin rows at the five corners), and benchmarks/hand_time.py, which is a benchmark and not a test.
+   * - DR-20
+     - A journal from an earlier space was loaded and continued silently: nothing was enqueued, the old seed and commit went into the winner, and TPE learnt from parameters that meant other things.
+     - medium
+     - The study is named by the digest of the block's description (space, groups, options, ranges, screen bands, bounds and allowances) and stores it. A study of another digest, or of none, is refused with one line before anything is written. Every run appends its own seed, command, commit, trial count, batch and worker count, and the winner names the run that made it.
+     - tests/test_optimise.py::test_journal_of_another_space_is_refused, test_runs_record_their_own_seed_command_and_commit, test_winner_names_the_run_that_made_it and test_tia_block_digest_follows_its_space; tests/test_bad_inputs.py::test_study_of_another_space_is_refused.
    * - R2-1
      - No check held the TIA under mismatch. Simulated on the schematic of an earlier point: 40 samples at each corner kept every transistor saturated (53.2 mV at worst, the bleed M13 at ff_hot, with diode-connected devices not counted) and rin at 83.7 Ohm or less, but Zt was 2.3 % to 8.1 % below R, and 3.3 % to 6.2 % below at nominal devices. The figures are from studies/mismatch_before_cascode (``make study-mismatch_before_cascode``).
      - high
@@ -275,8 +290,8 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - RD-11
      - A search with more than one worker cannot be repeated from its seed, because the order in which trials finish steers the sampler.
      - low
-     - The recorded command names the worker count. The 20-trial test runs one worker.
-     - Not covered beyond the record.
+     - Fixed. Proposals are asked in fixed batches in the main process and told in trial order, and only their simulation runs on the workers, so the same seed, batch size and trial count give the same trials on any number of workers.
+     - tests/test_optimise.py::test_batches_repeat_on_one_and_three_workers and test_same_batch_size_repeats_and_another_may_differ, on a stand-in block.
    * - RD-12
      - The objective leaves out the MIM capacitor, so Cc costs nothing in the search.
      - low
