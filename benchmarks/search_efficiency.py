@@ -77,6 +77,21 @@ def summary(study):
             "feasible": len(found), "least_area_um2": least}
 
 
+def render(lines, commits):
+    """A table of the runs' JSON lines, with the commit of each search."""
+    header = ("search", "seed", "commit", "trials", "simulated", "first feasible", "simulated to it", "feasible",
+              "least area (um2)", "seconds")
+    rows = [header]
+    for line in lines:
+        def shown(value, form="{}"):
+            return "none" if value is None else form.format(value)
+        rows.append((line["search"], str(line["seed"]), commits[line["search"]], str(line["trials"]),
+                     str(line["simulated"]), shown(line["first"]), shown(line["first_simulated"]),
+                     str(line["feasible"]), shown(line["least_area_um2"], "{:.1f}"), str(line["seconds"])))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trials to the first feasible point of the least-area search")
     parser.add_argument("--searches", default="tpe,random,old")
@@ -86,7 +101,18 @@ def main(argv=None):
     parser.add_argument("--batch", type=int, default=6)
     parser.add_argument("--old-tree", help="a worktree of commit e22cf97, for the old search")
     parser.add_argument("--output", help="also append each run's line here, as JSON")
+    parser.add_argument("--render", nargs="+", metavar="JSONL", help="print the table of earlier runs' lines and stop")
+    parser.add_argument("--commits", default="", help="search=commit pairs that the rendered table names")
     args = parser.parse_args(argv)
+
+    if args.render:
+        lines = [json.loads(text) for path in args.render for text in Path(path).read_text().splitlines() if text]
+        commits = dict(pair.split("=", 1) for pair in args.commits.split(",") if pair)
+        missing = sorted({line["search"] for line in lines} - set(commits))
+        if missing:
+            sys.exit(f"search_efficiency: --commits names no commit for {', '.join(missing)}")
+        print(render(lines, commits))
+        return
 
     for search in args.searches.split(","):
         for seed in (int(word) for word in args.seeds.split(",")):

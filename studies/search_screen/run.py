@@ -1,10 +1,12 @@
+import collections
 import json
+import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import optuna
 
-from nipsizer import NipsizerError, optimise, spec
+from nipsizer import NipsizerError, layout, optimise, spec
 from nipsizer.generators import tia_space
 from studies import common
 
@@ -12,12 +14,44 @@ NAME = "search_screen"
 LIMITS = common.ROOT / "signoff/tia.limits.toml"
 COUNT = 20
 SEED = 20261222
+# proposals drawn by the layout script, from a sampler of their own
+DRAWN = 24
+DRAWN_SEED = 21
 WORKERS = 6
 
 
 def simulate(item):
     number, data, folder = item
     return number, optimise.evaluate(data, spec.load(LIMITS), folder, stop_early=False)
+
+
+def draw(item):
+    number, data, folder = item
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "point.json"
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    done = layout.draw(path, folder / "cell.gds")
+    errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")]
+    if done.returncode == 0:
+        return number, "drawn"
+    reason = errors[-1] if errors else f"exit {done.returncode}"
+    # the net of a trunk that found no room is kept, the rest of the message is the same for every net
+    return number, re.sub(r"^ERROR: \w+: ", "", reason)
+
+
+def drawn(block, folder):
+    """{outcome: count} of the layout script on random proposals."""
+    study = optuna.create_study(sampler=optuna.samplers.RandomSampler(seed=DRAWN_SEED))
+    work = []
+    while len(work) < DRAWN:
+        trial = study.ask()
+        try:
+            work.append((trial.number, block.propose(trial), folder / f"drawn_{trial.number:05d}"))
+        except NipsizerError:
+            pass
+        study.tell(trial, 0.0)
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        return collections.Counter(reason for _, reason in pool.map(draw, work))
 
 
 def main():
@@ -68,6 +102,9 @@ def main():
              f"simulate, {len(screened)} screened", "",
              f"wrong refusals: {wrong} of {len(screened)}; a refusal is right when the simulation misses at least one "
              "of the bounds that the screen refused"]
+    outcomes = drawn(block, folder)
+    lines += ["", f"layout script on {DRAWN} random proposals of seed {DRAWN_SEED}, screened or not:",
+              *(f"  {count:3d}  {reason}" for reason, count in outcomes.most_common())]
     common.write_results(NAME, [rows], lines)
 
 
