@@ -29,6 +29,10 @@ SAT_MARGIN_MV = 50.0
 
 
 WIDTH_PATTERN = re.compile(r"(\d+(?:\.\d+)?) um (?:by|wide)")
+TRUNKS_PATTERN = re.compile(r"no room for a trunk of .* \((\d+) of \d+ nets\)")
+# the width row of the limits file, the channel pitch, and the room that one more trunk would take beside the rows
+WIDTH_ROW_UM = 20.0
+TRUNK_COLUMN_UM = 1.0
 
 
 @dataclass
@@ -143,6 +147,12 @@ def layout_width(point_path, folder):
     match = WIDTH_PATTERN.search(done.stdout)
     if match and (done.returncode == 0 or "wide, more than" in done.stdout):
         return float(match.group(1))
+
+    # a trunk that finds no room would need a column of its own beside the rows, so such a point counts as that
+    # much wider than the cell, and the sampler can tell a point short of one trunk from one short of several
+    trunks = TRUNKS_PATTERN.search(done.stdout)
+    if done.returncode != 0 and trunks:
+        return kit.tiled_width(WIDTH_ROW_UM) + int(trunks.group(1)) * TRUNK_COLUMN_UM
     return None
 
 
@@ -170,7 +180,7 @@ DEVICE_GAP_UM = 0.6
 ESTIMATE_SLACK_UM = 0.5
 
 # a sampled finger count is cut so that its row stays within the width row; the sampler keeps its own value
-WIDTH_ROOM_UM = kit.tiled_width(20.0) - ROW_EXTRA_UM  # the width row of the limits file, less NW.b
+WIDTH_ROOM_UM = kit.tiled_width(WIDTH_ROW_UM) - ROW_EXTRA_UM
 
 
 @dataclass(frozen=True)

@@ -191,7 +191,7 @@ class Router:
         nets.sort(key=lambda net: (net not in self.fixed, net not in QUIET,
                                    -(max(bar["y"] for bar in by_net[net]) - min(bar["y"] for bar in by_net[net]))))
         spans = {id(bar): self.span(bar["xs"]) for bar in self.bars if bar["xs"]}
-        places = {}
+        places, unplaced = {}, []
         steps = int((right_limit - MARGIN - TRUNK) / TRUNK_STEP)
         grid = [snap(MARGIN + TRUNK / 2 + index * TRUNK_STEP) for index in range(steps + 1)]
         for net in nets:
@@ -218,11 +218,15 @@ class Router:
                 if best:
                     break
             if best is None:
-                raise RuntimeError(f"no room for a trunk of {net}")
+                # the other nets are still placed, so that the refusal says how many found no room
+                unplaced.append(net)
+                continue
             x = best[1]
             places[net] = (x, low, high)
             for bar in bars:
                 spans[id(bar)] = self.span(bar["xs"] + self.cuts(net, x))
+        if unplaced:
+            raise RuntimeError(f"no room for a trunk of {', '.join(unplaced)} ({len(unplaced)} of {len(nets)} nets)")
         return places
 
     def free(self, net, x, low, high, places):
