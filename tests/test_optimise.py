@@ -647,3 +647,25 @@ def test_broken_evaluation_fails_its_batch(tmp_path):
     states = [trial.state for trial in study.trials]
     assert optuna.trial.TrialState.RUNNING not in states
     assert states[-4:] == [optuna.trial.TrialState.FAIL] * 4
+
+
+# a layout whose trunks find no room
+
+@pytest.mark.parametrize("count, width", [(1, 20.38), (2, 21.38)])
+def test_unplaced_trunks_count_as_columns(monkeypatch, tmp_path, count, width):
+    nets = ", ".join(["g2", "x", "vdd"][:count])
+    stdout = f"ERROR: RuntimeError: no room for a trunk of {nets} ({count} of 13 nets)\n  nipsizer/layout/tia.py:221\n"
+    monkeypatch.setattr(layout, "draw", lambda *args: subprocess.CompletedProcess([], 1, stdout))
+    assert optimise.layout_width(tmp_path / "point.json", tmp_path) == pytest.approx(width)
+
+
+@pytest.mark.parametrize("stdout", ["ERROR: RuntimeError: no room for a trunk of g2\n",
+                                    "ERROR: RuntimeError: the PCell of m2 has 3 contacts\n", ""])
+def test_other_layout_failures_give_no_width(monkeypatch, tmp_path, stdout):
+    monkeypatch.setattr(layout, "draw", lambda *args: subprocess.CompletedProcess([], 1, stdout))
+    assert optimise.layout_width(tmp_path / "point.json", tmp_path) is None
+
+
+@needs_klayout
+def test_crowded_point_names_every_trunk_without_room(tmp_path):
+    assert optimise.layout_width(ROOT / "tests/cases/tia_crowded.json", tmp_path) == pytest.approx(21.38)
