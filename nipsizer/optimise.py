@@ -595,8 +595,10 @@ def run_batch(study, block, pool, count, names, folder, run):
                 trial.set_user_attr("refused", outcome)
                 study.tell(trial, state=pruned)
             else:
+                # a screened trial reached no bench, so it ranks behind every simulated one, and among the
+                # screened by what the model predicted it misses
                 for name in names:
-                    trial.set_constraint(name, squash(outcome.get(name, math.inf)))
+                    trial.set_constraint(name, 1.0 + max(squash(outcome.get(name, 0.0)), 0.0))
                 trial.set_user_attr("screened", outcome)
                 trial.set_user_attr("design", data)
                 study.tell(trial, state=pruned)

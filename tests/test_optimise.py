@@ -621,7 +621,11 @@ def test_screened_trials_are_not_evaluated(tmp_path):
         miss = trial.params["x"]
         assert trial.state == optuna.trial.TrialState.PRUNED
         assert trial.user_attrs["screened"] == {"reach": miss}
-        assert trial.constraints == {"reach": miss / (1 + miss), "slope": 1.0}
+        # a screened trial ranks behind every simulated one, whose constraints lie at 1 or below
+        assert trial.constraints == {"reach": 1 + miss / (1 + miss), "slope": 1.0}
+    simulated = [trial for trial in study.trials if trial not in screened]
+    assert max(sum(trial.constraints.values()) for trial in simulated) < \
+        min(sum(trial.constraints.values()) for trial in screened)
 
 
 def test_refused_proposal_is_pruned_with_every_constraint_missed(tmp_path):
