@@ -36,7 +36,7 @@ klayout-pex 0.6.12 requires Python 3.12 or later, which the project's 3.11 is no
 | Target | Result |
 |---|---|
 | `all` (default) | `venv`, `venv-hdl21`, `designs/tia.json` (searched only when missing), `netlist`, `layout`, `tile` and `signoff`, in that order; the default goal stays `all` whatever the studies' own makefiles define |
-| `size` | the least-area search from the hand-sized point `designs/tia_hand.json`, which rewrites `designs/tia.json` (about 20 minutes on eight cores) |
+| `size` | `tables`, then the least-area search (see below) with designs/tia.json, when it exists, and the hand-sized point `designs/tia_hand.json` tried first, which rewrites `designs/tia.json` |
 | `venv` | `.venv` with nipsizer installed editable and pytest |
 | `venv-hdl21` | `.venv-hdl21` with the pinned Hdl21 packages |
 | `venv-kpex` | `.venv-kpex` with the pinned klayout-pex packages |
