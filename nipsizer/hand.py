@@ -166,6 +166,8 @@ RELAXATION = (1.0, 0.5, 0.25)
 RELAXATION_STEPS = 15
 # diodes cannot leave saturation, so the saturation margin skips them as benches/sat_margin.py does
 DIODE_V = 1e-3
+# a source-bulk voltage this far past the tables' last is not held to it (RS-6)
+VSB_OVER_V = 0.01
 # the body effect of m2 by a central difference in vsb
 BODY_STEP_V = 0.02
 
@@ -301,6 +303,10 @@ class Model:
         curves = self.curves[name]
         vds_axis, vsb_axis = curves.table.axes["vds"], curves.table.axes["vsb"]
         vds = min(max(vds, float(vds_axis[0])), float(vds_axis[-1]))
+        # a source far above its bulk has no curve to stand for it, so such a point is left to the simulator
+        if vsb > float(vsb_axis[-1]) + VSB_OVER_V:
+            raise NipsizerError(f"{self.point.source}: {name} has {vsb:.3f} V from source to bulk, past the tables' "
+                                f"{float(vsb_axis[-1]):g} V")
         vsb = min(max(vsb, float(vsb_axis[0])), float(vsb_axis[-1]))
         return curves.lookup(quantity, vds, vsb, **bias)
 

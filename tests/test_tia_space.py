@@ -189,3 +189,60 @@ def test_narrow_r_leaves_less_room_for_the_nominal_error():
     narrow["resistors"]["r"]["w"] = 0.5
     values = [tia_space.zt_with_mismatch(design.Design(data, "<point>"), 1.0) for data in (wide, narrow)]
     assert values[1] > values[0] > 1.0
+
+
+def clamped(data):
+    """True when a group's finger sits at its track floor or at 10 um, where the gm/ID does not set it."""
+    point = design.Design(data, "<proposal>")
+    for group in tia_space.groups(point.options):
+        finger = point.transistors[group.leader].finger
+        floor = max(tia_space.TRACKED_FINGER_UM.get(group.leader, kit.FINGER_MIN_UM), kit.FINGER_MIN_UM)
+        if abs(finger - floor) < 1e-9 or abs(finger - kit.FINGER_MAX_UM) < 1e-9:
+            return True
+    return False
+
+
+def test_points_near_the_signed_off_one_map_into_the_space_and_back(block):
+    # RS-3: the finger's fixed point could swing and stop short; the gm/ID of every group is lowered by up to 15 %,
+    # because m2 already sits near the top of its branch
+    import random
+
+    space = block.loaded()["space"]
+    params, _ = space.params(SIGNED_OFF)
+    rng = random.Random(17)
+    free = []
+    for _ in range(12):
+        moved = {name: value * rng.uniform(0.85, 1.0) if name.endswith("_gm_id") else value
+                 for name, value in params.items()}
+        data = back(block, moved)
+        if not clamped(data):
+            free.append(data)
+    assert len(free) >= 6
+    for data in free:
+        params, differences = space.params(data)
+        assert differences == []
+        assert back(block, params) == data
+
+
+def test_clamped_proposals_map_into_the_space_and_back(block):
+    # a finger held at its floor or at 10 um maps to the gm/ID at which it carries its current, which can lie
+    # outside the sampled range; a trial given it, as an enqueued one is, gives the point back
+    space = block.loaded()["space"]
+    for data in [data for data in proposals(block, 60, seed=5) if clamped(data)]:
+        params, _ = space.params(data)
+        assert back(block, params) == data
+
+
+@pytest.mark.parametrize("device_type, length, gm_id, count, current", [
+    ("nmos", 0.13, 27.4, 15, 5e-6),     # RS-3: m16 of a random proposal, where the fixed point swung
+    ("nmos", 0.15, 8.0, 15, 60e-6), ("pmos", 0.13, 16.0, 3, 6e-6), ("nmos", 2.0, 16.0, 3, 6e-6),
+    ("pmos", 2.0, 8.0, 15, 60e-6)])
+def test_finger_carries_its_current(block, device_type, length, gm_id, count, current):
+    space = block.loaded()["space"]
+    table = space.tables[device_type]
+    if True:
+        finger = space.finger(device_type, length, gm_id, count, current, kit.FINGER_MIN_UM)
+        if kit.FINGER_MIN_UM < finger < kit.FINGER_MAX_UM:
+            carried = count * finger * table.lookup("id_w", length, tia_space.SIZING_VDS, finger, gm_id=gm_id)
+            # the 10 nm grid of the finger is the only error left
+            assert carried == pytest.approx(current, rel=kit.FINGER_STEP_UM / finger)

@@ -42,9 +42,10 @@ CC_SIDE_UM = (7.0, 16.0, 0.25)
 # 22.02 um cell), so no segment is longer than this
 SEGMENT_MAX_UM = 17.0
 
-# the widest ratio of hand to ngspice that studies/hand_prediction measured on both design points at the five
-# corners, for each figure that the screen reads
-SCREEN_BANDS = {"rin": 1.15, "phase_margin": 1.29, "supply_current": 1.01, "sat_margin": 1.03}
+# the widest ratio of hand to ngspice for each figure that the screen reads: studies/hand_prediction measured it on
+# both design points at the five corners, and the review's 90 points around the signed-off one (RS-4) widened the
+# phase margin's, which was 0.59 at worst, and the supply current's, which was 1.0107
+SCREEN_BANDS = {"rin": 1.15, "phase_margin": 1.7, "supply_current": 1.02, "sat_margin": 1.03}
 
 # widths follow from the tables at tt with every device at this drain-source voltage, where all are saturated
 SIZING_CORNER = "tt"
@@ -136,17 +137,38 @@ class Space:
         self.resistance = self.tables["res"]
 
     def finger(self, device_type, length, gm_id, count, current, floor):
-        """Finger width on the grid that carries the current at that gm/ID, at least floor and at most 10 um."""
+        """Finger width on the grid that carries the current at that gm/ID, at least floor and at most 10 um.
+
+        The kit model does not scale with finger width, so the current that count fingers carry at the gm/ID is
+        looked up at each trial width, and the width is found by bisection, because that current rises with it.
+        """
         table = gmid.table_for(self.tables, device_type)
-        finger = max(floor, kit.FINGER_MIN_UM)
-        # the kit model does not scale with finger width, so the width and the table's finger axis settle together
-        for _ in range(8):
-            id_w = table.lookup("id_w", length, SIZING_VDS, min(max(finger, 0.3), kit.FINGER_MAX_UM), gm_id=gm_id)
-            settled = current / (count * id_w)
-            if abs(settled - finger) < FINGER_STEP_UM / 10:
-                break
-            finger = min(max(settled, kit.FINGER_MIN_UM), kit.FINGER_MAX_UM)
-        return min(max(snap(settled, FINGER_STEP_UM), floor, kit.FINGER_MIN_UM), kit.FINGER_MAX_UM)
+
+        def carried(finger):
+            return count * finger * table.lookup("id_w", length, SIZING_VDS, finger, gm_id=gm_id)
+
+        # near the top of its branch a gm/ID is reached only at some finger widths, so the bracket is narrowed to the
+        # widths of the table's grid at which it is
+        reached = []
+        for width in sorted({kit.FINGER_MIN_UM, *map(float, table.axes["wf_um"]), kit.FINGER_MAX_UM}):
+            try:
+                carried(width)
+            except NipsizerError:
+                continue
+            reached.append(width)
+        if not reached:
+            raise NipsizerError(f"gm/ID {gm_id:g} is reached at no finger width of a {device_type} {length:g} um long")
+        low, high = reached[0], reached[-1]
+        if carried(low) >= current:
+            found = low
+        elif carried(high) <= current:
+            found = high
+        else:
+            while high - low > FINGER_STEP_UM / 20:
+                middle = (low + high) / 2
+                low, high = (middle, high) if carried(middle) < current else (low, middle)
+            found = (low + high) / 2
+        return min(max(snap(found, FINGER_STEP_UM), floor, kit.FINGER_MIN_UM), kit.FINGER_MAX_UM)
 
     def gm_id(self, device_type, length, finger, count, current):
         """The gm/ID at which a drawn device carries the current, the inverse of finger()."""
@@ -335,7 +357,11 @@ class Block:
                 "lengths_um": LENGTHS_UM, "gm_id": GM_ID, "counts": COUNTS, "vref_v": VREF_V, "ibias_ua": IBIAS_UA,
                 "r_width_um": R_WIDTH_UM, "r_segments": R_SEGMENTS, "rz_length_um": RZ_LENGTH_UM,
                 "rz_segments": RZ_SEGMENTS, "cc_side_um": CC_SIDE_UM, "sizing": [SIZING_CORNER, SIZING_VDS],
-                "screen_bands": SCREEN_BANDS, "bounds": bounds}
+                "screen_bands": SCREEN_BANDS, "bounds": bounds, "reach": REACH,
+                "rows": {"finger_extra_um": optimise.FINGER_EXTRA_UM, "ring_um": optimise.RING_UM,
+                         "row_extra_um": optimise.ROW_EXTRA_UM, "device_gap_um": optimise.DEVICE_GAP_UM,
+                         "room_um": optimise.WIDTH_ROOM_UM, "segment_max_um": SEGMENT_MAX_UM},
+                "pelgrom_pct_um": mismatch.PELGROM_PCT_UM, "kit_models": kit.models_digest()}
 
     def propose(self, trial):
         loaded = self.loaded()

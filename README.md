@@ -120,7 +120,7 @@ A lookup gives the bias by gm/ID, by ID/W or by VGS, at a length, finger width, 
 
 ## Hand model
 
-`nipsizer/hand.py` predicts a sized two-stage cell, with the bleed on or off, at any corner of the limits file. Every transistor is looked up in the gm/ID tables at the drain-source and source-bulk voltages that its neighbours give it. The source-bulk voltage is nonzero for M2 (its source is the input node at vref), M15 and M16 (stacked on the bias chain) and the PMOS pair, whose bulk is on vdd, so that its VSB is vdd less the tail voltage. The node voltages are updated together, one lookup each per step, until none moves by more than 10 uV, and a bias that has not settled in 60 steps is refused.
+`nipsizer/hand.py` predicts a sized two-stage cell, with the bleed on or off, at any corner of the limits file. Every transistor is looked up in the gm/ID tables at the drain-source and source-bulk voltages that its neighbours give it. The source-bulk voltage is nonzero for M2 (its source is the input node at vref), M15 and M16 (stacked on the bias chain) and the PMOS pair, whose bulk is on vdd, so that its VSB is vdd less the tail voltage. Each step updates the node voltages in turn, each from the latest values of the others with one lookup, until no node moves by more than 10 uV. After 15 and 30 steps a node takes only half and then a quarter of its change, because a device near triode can make it swing, and a bias that has not settled in 90 steps is refused. A device is looked up with its drain-source voltage held to the tables' grid, so that a device in triode shows its miss in the saturation margin, and a source-bulk voltage more than 10 mV past the grid's 0.8 V refuses the prediction.
 
 From the bias the model gives the gain of the pair (thesis equation 2.2) and of the second stage, the supply current and the least VDS - VDsat over the transistors that are not diodes, read from the vdss array. The loop is the amplifier from the input node to the gate of M2, with the dominant pole of the Miller-compensated pair of stages, the second pole, the zero and pole of the nulling resistor, and M2 as a follower into the input node with the source, the line capacitance and the body effect of M2. The gate capacitance of M2 is bootstrapped by the follower's gain, as in DR-8. From the loop come the input resistance at 1 kHz and at 1 MHz with the source open (equation 2.1 where the gain is large), the loop gain and its 3 dB frequency at 1 kOhm and at 10 MOhm, and the phase margin at the three sources of the phase margin row.
 
@@ -130,7 +130,7 @@ From the bias the model gives the gain of the pair (thesis equation 2.2) and of 
 
 `nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area, in the terms a designer sizes by. Its space is described beside the generator in `nipsizer/generators/tia_space.py`. ibias and the finger counts of the mirror copies set every branch current: M1 carries ibias times its count of M8's fingers, M7, M12 and M13 carry it times their counts of M10's fingers, the pair and its load take half of M7's current, M11 takes M12's and M2 takes M1's. Each device group (M8 and M9, M16, M15, M10, the pair M3 and M4, the load M5 and M6, M11 and M2) is searched by its length, its gm/ID (4 to 28 1/V) and its finger count. Its finger width then follows from the gm/ID tables at tt, at the group's current and a drain-source voltage of 0.3 V, snapped to the 10 nm grid and kept wide enough for the tracks that its row carries over the channel. A copy takes its reference's unit finger, so only its count is searched, and the pair and the load take even counts. The ranges are global over the table grid: each group's lengths run up to the longest at which its row still fits the cell with the fewest fingers. When a row would be wider than the cell, its largest finger count is cut first, a copy's before its reference's, before any width is worked out, so that the currents follow the cut counts. R is held at 32 kOhm nominal at tt by its segment length, and its type, segment width and segment count are searched, the count between the fewest and the most whose segments lie between 2 um and 17 um. The objective leaves out the MIM capacitor, as the plan does.
 
-Every proposal is first predicted by the hand model at the five corners (see above). A proposal whose predicted rin at 1 MHz, phase margin, supply current or saturation margin misses its bound even at the far edge of the model's band (1.15, 1.29, 1.01 and 1.03, the widest ratios that studies/hand_prediction measured) counts as missed by its predicted figures without a simulation. A proposal that the model refuses is simulated. studies/search_screen simulated 20 screened random proposals in full, and each of them missed a bound that the screen had refused.
+Every proposal is first predicted by the hand model at the five corners (see above). A proposal whose predicted rin at 1 MHz, phase margin, supply current or saturation margin misses its bound even at the far edge of the model's band (1.15, 1.7, 1.02 and 1.03, the widest ratios that studies/hand_prediction measured on the two design points and the review found on 90 points around the signed-off one, RS-4) counts as missed by its predicted figures without a simulation. A proposal that the model refuses is simulated. studies/search_screen simulated 20 screened random proposals in full, and each of them missed a bound that the screen had refused.
 
 A trial is feasible when every binding row of the specification is met at the five corners of `signoff/tia.limits.toml` on the schematic netlist, together with the project's own constraints at every corner: VDS - VDsat of at least 50 mV on every transistor (DR-3), and the transimpedance at 1 kHz within 3 % of R once three standard deviations of R's mismatch are added to its nominal error. That standard deviation follows the area law, with the coefficient of each resistor type fitted by studies/resistor_mismatch (`nipsizer/mismatch.py`). Bounds that extraction moves are tightened by what they moved on the hand-sized point: rin to 90 Ohm and the phase margin to 64 degrees. The benches run cheapest first (a width estimate, op, the layout script for the width, ac, stb and startup), and a trial stops at the first bench with a miss, so a bound that was not reached counts as missed. Optuna's TPE sampler ranks infeasible trials by their summed misses, each squashed below one unit, so a trial that got further ranks ahead.
 
