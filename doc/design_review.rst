@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15) and the rows of the review of the sizing redesign (DR-16 to DR-20), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7), and those of a review of the hand model, the gm/ID tables, the Hdl21 generator and the least-area search by a reviewer who had no part in them (RD-1 to RD-12), and those of a review of the matched layout, its guard-ring rule, its faults and the search after it by a reviewer who had no part in them (RL-1 to RL-11). RL-12, the antenna check of the layout, was added after that review and is not one of its findings. The RT rows (RT-1 to RT-4) are the findings of a review of the row tile, the tiling width and the antenna check by a reviewer who had no part in them. Each RL and RT row says whether its case was shown by a run or reasoned. Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
+The table keeps every finding on the TIA: the fifteen of the first review of the architecture (DR-1 to DR-15) and the rows of the review of the sizing redesign (DR-16 to DR-20), the cases of the second review of the plan (R2-1 to R2-3), the findings of a review of the cell as built (RV-1 to RV-8), made on the schematic netlist by a reviewer who had no part in the design, the findings of the review of the signed-off baseline (RB-1 to RB-7), those of a review of the repairs and the quieter bias chain by a reviewer who had no part in them (RC-1 to RC-7), and those of a review of the hand model, the gm/ID tables, the Hdl21 generator and the least-area search by a reviewer who had no part in them (RD-1 to RD-12), and those of a review of the matched layout, its guard-ring rule, its faults and the search after it by a reviewer who had no part in them (RL-1 to RL-11). RL-12, the antenna check of the layout, was added after that review and is not one of its findings. The RT rows (RT-1 to RT-4) are the findings of a review of the row tile, the tiling width and the antenna check by a reviewer who had no part in them, and the RS rows (RS-1 to RS-10) those of a review of the hand model with its source-bulk tables, the search space in design terms, its screen and the batched search by a reviewer who had no part in them. Each RL, RT and RS row says whether its case was shown by a run or reasoned. Each row gives the failing case, the severity, what the project did about it, and the test or run that covers it. A finding whose part is not built yet names its row in signoff/pending. "signoff run" means the sign-off run of signoff/tia.toml, which simulates every bench on the extracted netlist at the five corners of signoff/tia.limits.toml and the five crossings of signoff/tia.toml.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,53 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
      - low
      - The check now refuses a report that lists any rule whose name does not begin with Ant., as every rule of the kit's antenna deck does.
      - tests/test_antenna.py::test_garbled_report_fails (a report of M1.a only, and one with M1.b among the antenna rules).
+   * - RS-1
+     - Shown by a run. The searched gm/ID mostly does not set the finger, which sits at its track floor or at 10 um: at the signed-off point's other sizes, m15's gm/ID from 4 to 18 and m2's from 4 to 18 all give the floor, and in 1500 random proposals a group's finger was held with the searched gm/ID more than 5 % away in 752 (m11) to 1167 (m15, m16) of them. The sampler then sees flat regions.
+     - medium
+     - Not fixed. The count would have to follow from the width that the gm/ID gives, or each group's gm/ID range be held to what its count and current can reach. A point at a clamp maps back to the gm/ID at which its finger carries its current.
+     - tests/test_tia_space.py::test_clamped_proposals_map_into_the_space_and_back; the flat regions themselves are not covered (nipsizer:search_matched).
+   * - RS-2
+     - Shown by a run. The branch currents of tia_space.currents are the nominal ratios of the mirror counts, and ngspice's operating point at tt differs by up to 37 % at the shortest lengths: m9 and m10 6.75 uA claimed against 4.24 uA, m12 12.75 uA against 8.13 uA, with m8, m9 and m1 at 1.5/0.13 um. Over 704 random points saturated at tt the ratio ran from 0.63 to 1.61, so widths are sized for the wrong currents there. The hand model agrees with ngspice within 1 % on these points.
+     - medium
+     - Not fixed. The README now calls them the nominal currents. Sizing from the hand model's bias at tt would remove the error.
+     - Not covered (nipsizer:search_matched).
+   * - RS-3
+     - Shown by a run. The finger's fixed point swung at L = 0.13 um (7.54, 3.71, 5.23, 4.35, 4.80, 4.52, 4.69, 4.59 um) and stopped after eight steps, so m16 of a random proposal (15 fingers, gm/ID 27.4, 5 uA) came back 68.25 um wide instead of 68.85 um and did not carry its current at its gm/ID.
+     - low
+     - Fixed. The finger is found by bisection between the smallest and largest widths of the table's grid at which its gm/ID lies on the branch.
+     - tests/test_tia_space.py::test_finger_carries_its_current (that m16 among others), test_points_near_the_signed_off_one_map_into_the_space_and_back and test_clamped_proposals_map_into_the_space_and_back.
+   * - RS-4
+     - Shown by a run. On 90 points around the signed-off one the model's phase margin ran from 0.59 to 1.92 of ngspice's, the supply current to 1.0107 (band 1.01) and the saturation margin to 72.3 against 68.4 mV. All 79 refused points, 30 of them refused on one bound at the band's edge, missed that bound in ngspice.
+     - low
+     - The phase margin's band is widened to 1.7 and the supply current's to 1.02. studies/search_screen found no wrong refusal among 20 random screened points.
+     - studies/search_screen (``make study-search_screen``); the review's 90 points were run from scripts that are not kept.
+   * - RS-5
+     - Shown by a run. A screened trial stored its predicted figures of the bounds it was predicted to meet, so a point screened on its saturation margin kept a phase margin violation of -0.12 where ngspice missed by 0.40.
+     - low
+     - Fixed. A screened trial counts every bound as not reached, and a predicted miss adds its squashed violation, so screened trials rank behind every simulated one.
+     - tests/test_optimise.py::test_screened_trials_are_not_evaluated.
+   * - RS-6
+     - Shown by a run. A source-bulk voltage past the tables' 0.8 V was held to 0.8 V without a word: the pair reached 0.804 and 0.816 V at ff_hot, and a variant of the signed-off point with m15's source at 0.928 V at ss_hot settled ncas at 0.928 V where ngspice put it at 0.561 V with m15 in triode. Those points were refused for other misses that ngspice confirmed.
+     - low
+     - Fixed. A source-bulk voltage more than 10 mV past the grid refuses the prediction, so the point is simulated. The tables still end at 0.8 V.
+     - tests/test_hand_prediction.py::test_source_bulk_just_past_the_grid.
+   * - RS-7
+     - Shown by a run, and reasoned for the widths. The digest of the search space left out the tables, the reach of each group's length, the row-width constants and the mismatch coefficients, so build/tables and tests/cases/tables gave one digest, and a change of RING_UM moved m3's reach with the same digest.
+     - low
+     - Fixed. The description holds the reach, the row constants, the segment limit, the mismatch coefficients and the digest of the kit's models. The tables' own grid is not in it.
+     - tests/test_optimise.py::test_tia_block_digest_follows_its_space.
+   * - RS-8
+     - Shown by a run. The search's lengths 0.15, 0.2, 0.4, 0.6 and 0.8 um are not on the table grid, and at 0.15 and 0.2 um ID/W looked up by gm/ID lies 4 to 6.5 % below ngspice (gm/ID within 1.8 %).
+     - low
+     - Not fixed. The widths of such points are a few per cent off their sampled gm/ID, and every point the search keeps is simulated.
+     - Not covered.
+   * - RS-9
+     - Reasoned. The area law understates rppd's mismatch at 0.5 um width by 14 % on average and up to 24 % (studies/resistor_mismatch), so at the Zt bound's edge three standard deviations of the law are 2.3 to 2.6 true ones.
+     - low
+     - Not fixed. It matters only if a narrow rppd R wins. rhigh follows the law within 8 % in all chains but one.
+     - Not covered.
+   * - RS-10
+     - Read. The README gave 60 steps for the bias solve and said the nodes were updated together, while the code takes 90 steps and updates them in turn.
+     - low
+     - Fixed in the README's section on the hand model.
+     - The README.

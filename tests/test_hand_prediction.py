@@ -125,3 +125,17 @@ def test_each_source_bulk_voltage_follows_its_own_bias(results, point):
     pair = {corner: results[point, corner][0].devices["m3"].vsb for corner in CORNERS}
     assert max(pair, key=pair.get) == "ff_hot"
     assert 0.55 < pair["ff_hot"] < 0.7
+
+
+@pytest.mark.parametrize("vsb, refused", [(0.805, False), (0.815, True)])
+def test_source_bulk_just_past_the_grid(vsb, refused):
+    # RS-6: a source more than 10 mV past the last source-bulk voltage of the tables refuses the prediction
+    tables_of_every_corner()
+    limits = spec.load(LIMITS)
+    point = design.load(POINTS["tia"])
+    model = hand.Model(point, gmid.load(TABLES, "ff_hot", limits=limits), limits.corners["ff_hot"].vdd)
+    if refused:
+        with pytest.raises(NipsizerError, match="from source to bulk, past the tables' 0.8 V"):
+            model.look("m3", "id_w", 0.3, vsb, vgs=0.6)
+    else:
+        assert model.look("m3", "id_w", 0.3, vsb, vgs=0.6) == model.look("m3", "id_w", 0.3, 0.8, vgs=0.6)

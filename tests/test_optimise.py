@@ -357,6 +357,17 @@ def test_tia_block_digest_follows_its_space(monkeypatch):
     monkeypatch.undo()
     monkeypatch.setitem(tia_space.ALLOWANCE, "rin", 12.0)
     assert optimise.space_digest(BLOCK) != digest
+    monkeypatch.undo()
+
+    # RS-7: what maps the parameters to sizes counts too
+    from nipsizer import kit, mismatch
+
+    for owner, name, value in ((tia_space, "REACH", {}), (optimise, "RING_UM", 3.4), (kit, "models_digest", lambda: "0")):
+        monkeypatch.setattr(owner, name, value)
+        assert optimise.space_digest(BLOCK) != digest, name
+        monkeypatch.undo()
+    monkeypatch.setitem(mismatch.PELGROM_PCT_UM, "rhigh", 5.0)
+    assert optimise.space_digest(BLOCK) != digest
 
 
 def test_tia_block_leaves_its_tables_behind_when_pickled():

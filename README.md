@@ -128,7 +128,7 @@ From the bias the model gives the gain of the pair (thesis equation 2.2) and of 
 
 ## Least-area search
 
-`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area, in the terms a designer sizes by. Its space is described beside the generator in `nipsizer/generators/tia_space.py`. ibias and the finger counts of the mirror copies set every branch current: M1 carries ibias times its count of M8's fingers, M7, M12 and M13 carry it times their counts of M10's fingers, the pair and its load take half of M7's current, M11 takes M12's and M2 takes M1's. Each device group (M8 and M9, M16, M15, M10, the pair M3 and M4, the load M5 and M6, M11 and M2) is searched by its length, its gm/ID (4 to 28 1/V) and its finger count. Its finger width then follows from the gm/ID tables at tt, at the group's current and a drain-source voltage of 0.3 V, snapped to the 10 nm grid and kept wide enough for the tracks that its row carries over the channel. A copy takes its reference's unit finger, so only its count is searched, and the pair and the load take even counts. The ranges are global over the table grid: each group's lengths run up to the longest at which its row still fits the cell with the fewest fingers. When a row would be wider than the cell, its largest finger count is cut first, a copy's before its reference's, before any width is worked out, so that the currents follow the cut counts. R is held at 32 kOhm nominal at tt by its segment length, and its type, segment width and segment count are searched, the count between the fewest and the most whose segments lie between 2 um and 17 um. The objective leaves out the MIM capacitor, as the plan does.
+`nipsizer size tia` searches the sizes, vref, the bias current and the options that the generator builds (the bleed on or off) for the least gate and resistor area, in the terms a designer sizes by. Its space is described beside the generator in `nipsizer/generators/tia_space.py`. ibias and the finger counts of the mirror copies set the nominal current of every branch, which channel-length modulation moves in the simulation by up to a third at the shortest lengths (RS-2): M1 carries ibias times its count of M8's fingers, M7, M12 and M13 carry it times their counts of M10's fingers, the pair and its load take half of M7's current, M11 takes M12's and M2 takes M1's. Each device group (M8 and M9, M16, M15, M10, the pair M3 and M4, the load M5 and M6, M11 and M2) is searched by its length, its gm/ID (4 to 28 1/V) and its finger count. Its finger width then follows from the gm/ID tables at tt, at the group's current and a drain-source voltage of 0.3 V, snapped to the 10 nm grid and kept wide enough for the tracks that its row carries over the channel. A copy takes its reference's unit finger, so only its count is searched, and the pair and the load take even counts. The ranges are global over the table grid: each group's lengths run up to the longest at which its row still fits the cell with the fewest fingers. When a row would be wider than the cell, its largest finger count is cut first, a copy's before its reference's, before any width is worked out, so that the currents follow the cut counts. R is held at 32 kOhm nominal at tt by its segment length, and its type, segment width and segment count are searched, the count between the fewest and the most whose segments lie between 2 um and 17 um. The objective leaves out the MIM capacitor, as the plan does.
 
 Every proposal is first predicted by the hand model at the five corners (see above). A proposal whose predicted rin at 1 MHz, phase margin, supply current or saturation margin misses its bound even at the far edge of the model's band (1.15, 1.7, 1.02 and 1.03, the widest ratios that studies/hand_prediction measured on the two design points and the review found on 90 points around the signed-off one, RS-4) counts as missed by its predicted figures without a simulation. A proposal that the model refuses is simulated. studies/search_screen simulated 20 screened random proposals in full, and each of them missed a bound that the screen had refused.
 
