@@ -105,7 +105,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-19
      - The hand model cost more than the op bench it would save (3.13 s for five corners against 1.14 s), took 1,680 of 1,969 lookups a corner in nested fixed loops, and gave rin only at 1 kHz and no phase margin.
      - medium
-     - The node voltages settle together to 10 uV, each a lookup a step, and each device's curves are interpolated once to its length and finger width. The model gives rin at 1 kHz and 1 MHz, the phase margin at the three sources of the row and the least saturation margin. A point takes 58 ms at the five corners on one core with no curves kept from an earlier point (benchmarks/hand_time.py).
+     - The node voltages settle together to 10 uV, each a lookup a step, and each device's curves are interpolated once to its length and finger width. The model gives rin at 1 kHz and 1 MHz, the phase margin at the three sources of the row and the least saturation margin. A point takes 57 ms at the five corners on one core with no curves kept from an earlier point (benchmarks/hand_time.py at commit d5c3c4f).
      - tests/test_hand_prediction.py (rin_1m, pm_1k, pm_100k, pm_10meg and sat_margin rows at the five corners), and benchmarks/hand_time.py, which is a benchmark and not a test.
    * - DR-20
      - A journal from an earlier space was loaded and continued silently: nothing was enqueued, the old seed and commit went into the winner, and TPE learnt from parameters that meant other things.
