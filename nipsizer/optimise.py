@@ -486,8 +486,9 @@ def search(block, trials, seed, jobs, batch, storage=None, study_name=None, fold
       NipsizerError refuses the point, and the trial is pruned with every constraint at 1.0 and the reason in user
       attr "refused".
     - screen(data), None or {constraint name: violation} of the misses it predicts, run in the main process. A
-      screened point is not evaluated. It is pruned with those violations squashed as evaluated ones are, the
-      other constraints at 1.0 (not reached) and the dict in user attr "screened". An empty dict screens nothing.
+      screened point is not evaluated. It is pruned with every constraint at 1.0 (not reached), plus the squashed
+      violation of each predicted miss, so that it ranks behind every evaluated point, and with the dict in user
+      attr "screened". An empty dict screens nothing.
     - evaluate(data, folder), the Result of a design point, run in a worker process with folder as its run folder.
       The block is pickled with every call.
     - constraint_names(), the names of the constraints in a fixed order.
