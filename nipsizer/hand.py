@@ -405,14 +405,13 @@ class Model:
         falling = self.current(name, device.vgs, device.vds, low) - self.current(name, device.vgs, device.vds, high)
         return falling / (high - low)
 
-    def loop(self, devices, r_load, r_source):
-        """The loop's gains, poles and zero at one source on in."""
+    def loop(self, devices, r_load, r_source, gmb2):
+        """The loop's gains, poles and zero at one source on in, with gmb2 the body effect of m2."""
         d = devices
         ro = {name: 1.0 / device.gds for name, device in d.items()}
         cc = cmim(self.point.capacitors["cc"].w, self.point.capacitors["cc"].l)
         rz = self.resistance(self.point.resistors["rz"])
         load = parallel(r_load, ro["m13"]) if self.bleed else r_load
-        gmb2 = self.body("m2", d["m2"])
 
         a_pair = pair_gain_eq_2_2(d["m4"].gm, ro["m4"], ro["m6"])
         a_second = d["m11"].gm * parallel(ro["m11"], ro["m12"])
@@ -442,19 +441,21 @@ class Model:
                    "rin_cg_ohm": rin_common_gate(d["m2"].gm, ro["m2"], load),
                    "idd_ua": supply_current(branches) * 1e6}
 
-        # the source is open for the input resistance
-        opened = self.loop(devices, r_load, math.inf)
+        # one loop for each source, the open one for the input resistance
+        gmb2 = self.body("m2", d["m2"])
+        sources = {math.inf, *SOURCES_OHM.values(), *MARGIN_SOURCES_OHM.values()}
+        loops = {r_source: self.loop(devices, r_load, r_source, gmb2) for r_source in sources}
         for label, frequency in RIN_FREQUENCIES_HZ.items():
-            figures[f"rin_{label}_ohm"] = opened.rin(frequency)
+            figures[f"rin_{label}_ohm"] = loops[math.inf].rin(frequency)
 
         for label, r_source in SOURCES_OHM.items():
-            loop = self.loop(devices, r_load, r_source)
+            loop = loops[r_source]
             dc = abs(loop.loop_gain(0.0, r_source))
             figures[f"loop_gain_{label}"] = dc
             corner = loop.crossing(dc / math.sqrt(2), r_source)
             figures[f"pole_{label}_hz"] = math.nan if corner is None else corner
         for label, r_source in MARGIN_SOURCES_OHM.items():
-            margin = self.loop(devices, r_load, r_source).phase_margin(r_source)
+            margin = loops[r_source].phase_margin(r_source)
             figures[f"pm_{label}_deg"] = math.nan if margin is None else margin
 
         working = {name: device for name, device in d.items() if abs(device.vds - device.vgs) > DIODE_V}

@@ -132,9 +132,10 @@ def snap(value, step):
 class Space:
     """The TIA's search space in the designer's terms, with the tables that turn it into sizes."""
 
-    def __init__(self, tables_folder, limits):
-        self.tables = gmid.load(tables_folder, SIZING_CORNER, limits=limits)
-        self.resistance = self.tables["res"]
+    def __init__(self, tables):
+        """tables: the gm/ID and resistor tables of the sizing corner, as gmid.load gives them."""
+        self.tables = tables
+        self.resistance = tables["res"]
 
     def finger(self, device_type, length, gm_id, count, current, floor):
         """Finger width on the grid that carries the current at that gm/ID, at least floor and at most 10 um.
@@ -331,8 +332,10 @@ class Block:
         if self._loaded is None:
             limits = spec.load(self.limits_path)
             corners = {name: gmid.load(self.tables_folder, name, limits=limits) for name in limits.corners}
-            self._loaded = {"limits": limits, "space": Space(self.tables_folder, limits), "corners": corners,
-                            "resistance": gmid.ResistorTable.load(self.tables_folder, SIZING_CORNER)}
+            # the sizing corner's tables serve the space and the screen alike
+            sizing = corners[SIZING_CORNER]
+            self._loaded = {"limits": limits, "space": Space(sizing), "corners": corners,
+                            "resistance": sizing["res"]}
         return self._loaded
 
     def bounds(self):
