@@ -95,7 +95,7 @@ The table keeps every finding on the TIA: the fifteen of the first review of the
    * - DR-17
      - A VSB axis to 0.6 V misses the PMOS pair, whose bulk is on vdd, so that its VSB is vdd less the tail voltage (0.620 V at ff_hot on the signed-off point).
      - high
-     - The tables are swept at VSB of 0, 0.2, 0.4, 0.6 and 0.8 V. The five corners take 350.4 MB, against 189.4 MB without the axis (benchmarks/tables_time.py on eight cores, one run each, on the working trees of commits 673a692 and 9cb5b45), and the committed tt fixture 0.28 MB.
+     - The tables are swept at VSB of 0, 0.2, 0.4, 0.6 and 0.8 V. The five corners take 350.4 MB, against 189.4 MB without the axis (benchmarks/tables_time.py on eight cores, one run each, at commit 673a692 before the axis and commit 88aefb4 with it), and the committed tt fixture 0.28 MB.
      - tests/test_hand_prediction.py::test_source_bulk_voltages_lie_inside_the_grid (every device of both points at the five corners) and test_each_source_bulk_voltage_follows_its_own_bias (the pair's VSB highest at ff_hot, between 0.55 V and 0.7 V).
    * - DR-18
      - The search could not see R's mismatch, so least-area points with a narrow R fail zt_match or pass it by luck.
