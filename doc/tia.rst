@@ -95,7 +95,7 @@ ibias      input      bias reference current, 3 uA sunk into the cell; the pin s
 vdd, vss   supply     1.2 V supply and ground
 =========  =========  ============================================================
 
-Every binding row is met with 3 uA on ibias, as the benches drive it, and every branch current scales with it. On the schematic netlist 2.7 uA lowered the supply current at ff_hot from 54.55 uA to 49.27 uA and raised rin at ss_hot from 80.47 Ohm to 89.2 Ohm (points F and G of studies/matched_mirrors, ``make study-matched_mirrors``). Extrapolated from these runs, the sign-off's 54.54 uA reaches the 60 uA limit with about 10 % more reference, and its 82.19 Ohm reaches the 100 Ohm limit with about 18 % less. The noise figures are for a noiseless reference, and noise current on ibias reaches the input four times larger, because M1 has four fingers of M8's size and nbias is not filtered.
+Every binding row is met with 3 uA on ibias, as the benches drive it, and every branch current scales with it. On the schematic netlist 2.7 uA lowered the supply current at ff_hot from 54.55 uA to 49.27 uA and raised rin at ss_hot from 80.47 Ohm to 89.2 Ohm (points F and G of studies/matched_mirrors, ``make study-matched_mirrors``). Extrapolated from these runs, the 54.54 uA of the sign-off run of commit a0f3960 (the table above) reaches the 60 uA limit with about 10 % more reference, and its 82.19 Ohm reaches the 100 Ohm limit with about 18 % less. The noise figures are for a noiseless reference, and noise current on ibias reaches the input four times larger, because M1 has four fingers of M8's size and nbias is not filtered.
 
 sense is a port of its own so that the loop can be broken between in and sense for the stability probe on the extracted netlist. Without the bleed, R carries the whole current of M2, which M1 sets.
 
